@@ -1,0 +1,49 @@
+DC linearity of the whole converter in fast mode: six inputs against their best-fit line
+
+.param tf={1/fclk_fast}
+.param v1=-0.950 v2=-0.412 v3=-0.001 v4=0.251 v5=0.637 v6=0.950
+
+* Reset is taken at rises 1 to 4 and holds START off to rise 83; conversion k starts at
+* rise 64 + 20*k and its input is applied in cycle 5 of the conversion before it.
+.param t_end={207*tf}
+
+.include $ROOT/cells/ltadc_analog.spice
+.model ltadc_seq_model d_cosim(simulation="$ROOT/build/seq/ltadc_seq.so" delay=500p)
+.include $ROOT/benches/ltadc_dut.inc
+
+Vclk clk_src 0 pulse(0 {vdd} {tf-1n} 2n 2n {tf/2-2n} {tf})
+Vrstn rstn_src 0 pwl(0 0 {4.5*tf} 0 {4.5*tf+2n} {vdd})
+Vspeed speed_src 0 {vdd}
+Vstart start_src 0 pwl(0 0 {4.5*tf} 0 {4.5*tf+2n} {vdd})
+
+Bvin vin 0 V = {v1} + ({v2}-{v1})*u(time-{89*tf}) + ({v3}-{v2})*u(time-{109*tf})
++ + ({v4}-{v3})*u(time-{129*tf}) + ({v5}-{v4})*u(time-{149*tf})
++ + ({v6}-{v5})*u(time-{169*tf})
+Bvinp vinp_src 0 V = {vcm} + v(vin)/2
+Bvinn vinn_src 0 V = {vcm} - v(vin)/2
+
+.csparam vrefp={vrefp} vrefn={vrefn} t_end={t_end}
+.csparam v1={v1} v2={v2} v3={v3} v4={v4} v5={v5} v6={v6}
+
+.control
+set num_threads=1
+save v(code) v(valid)
+tran 5n $&t_end 0 25n
+
+meas tran code_1 find v(code) when v(valid)=0.9 fall=1
+meas tran code_2 find v(code) when v(valid)=0.9 fall=2
+meas tran code_3 find v(code) when v(valid)=0.9 fall=3
+meas tran code_4 find v(code) when v(valid)=0.9 fall=4
+meas tran code_5 find v(code) when v(valid)=0.9 fall=5
+meas tran code_6 find v(code) when v(valid)=0.9 fall=6
+
+let full_scale_v = vrefp - vrefn
+let vin_1 = v1
+let vin_2 = v2
+let vin_3 = v3
+let vin_4 = v4
+let vin_5 = v5
+let vin_6 = v6
+print full_scale_v vin_1 code_1 vin_2 code_2 vin_3 code_3 vin_4 code_4 vin_5 code_5 vin_6 code_6
+.endc
+.end

@@ -1,0 +1,55 @@
+DC linearity of the whole converter in slow mode: six inputs against their best-fit line
+
+.param tf={1/fclk_fast} ts={1/fclk_slow}
+.param v1=-0.950 v2=-0.412 v3=-0.001 v4=0.251 v5=0.637 v6=0.950
+
+* SPEED is low from the start, so the bias is in slow mode from the operating point on and the
+* reset changes nothing. The 80 cycles of hold-off after reset are run with the fast clock,
+* which turns slow at 75.75*tf while both clocks are low. Conversion k then starts at slow
+* rise 20*k - 4 and its input is applied in cycle 5 of the conversion before it.
+.param t_slow={75.75*tf}
+.param t_end={136.2*ts}
+
+.include $ROOT/cells/ltadc_analog.spice
+.model ltadc_seq_model d_cosim(simulation="$ROOT/build/seq/ltadc_seq.so" delay=500p)
+.include $ROOT/benches/ltadc_dut.inc
+
+Vclk_fast clk_fast 0 pulse(0 {vdd} {tf-1n} 2n 2n {tf/2-2n} {tf})
+Vclk_slow clk_slow 0 pulse(0 {vdd} {ts-1n} 2n 2n {ts/2-2n} {ts})
+Vsel sel 0 pwl(0 0 {t_slow} 0 {t_slow+1n} 1)
+Bclk clk_src 0 V = v(clk_fast) * (1 - v(sel)) + v(clk_slow) * v(sel)
+Vrstn rstn_src 0 pwl(0 0 {4.5*tf} 0 {4.5*tf+2n} {vdd})
+Vspeed speed_src 0 0
+Vstart start_src 0 pwl(0 0 {4.5*tf} 0 {4.5*tf+2n} {vdd})
+
+Bvin vin 0 V = {v1} + ({v2}-{v1})*u(time-{21*ts}) + ({v3}-{v2})*u(time-{41*ts})
++ + ({v4}-{v3})*u(time-{61*ts}) + ({v5}-{v4})*u(time-{81*ts})
++ + ({v6}-{v5})*u(time-{101*ts})
+Bvinp vinp_src 0 V = {vcm} + v(vin)/2
+Bvinn vinn_src 0 V = {vcm} - v(vin)/2
+
+.csparam vrefp={vrefp} vrefn={vrefn} t_end={t_end}
+.csparam v1={v1} v2={v2} v3={v3} v4={v4} v5={v5} v6={v6}
+
+.control
+set num_threads=1
+save v(code) v(valid)
+tran 5n $&t_end 0 25n
+
+meas tran code_1 find v(code) when v(valid)=0.9 fall=1
+meas tran code_2 find v(code) when v(valid)=0.9 fall=2
+meas tran code_3 find v(code) when v(valid)=0.9 fall=3
+meas tran code_4 find v(code) when v(valid)=0.9 fall=4
+meas tran code_5 find v(code) when v(valid)=0.9 fall=5
+meas tran code_6 find v(code) when v(valid)=0.9 fall=6
+
+let full_scale_v = vrefp - vrefn
+let vin_1 = v1
+let vin_2 = v2
+let vin_3 = v3
+let vin_4 = v4
+let vin_5 = v5
+let vin_6 = v6
+print full_scale_v vin_1 code_1 vin_2 code_2 vin_3 code_3 vin_4 code_4 vin_5 code_5 vin_6 code_6
+.endc
+.end

@@ -1,0 +1,79 @@
+Function of the whole converter: fast, over-range, slow after a speed change, fast again
+
+.param tf={1/fclk_fast} ts={1/fclk_slow}
+.param v1=0.3123 v2=-0.7771 v3=1.10 v4=0.5551 v5=-0.2222 v6=0.0507
+
+* Timeline, in rises of the fast clock (k*tf) and of the slow clock (m*ts). Reset is taken at
+* rises 1 to 4 and holds START off to rise 83, so the fast conversions start at rises 84, 104
+* and 124. The clock turns slow at 155.75*tf with SPEED low; the change is registered at slow
+* rise 16 and the slow conversions start at slow rises 96 and 116. The clock turns fast again
+* at 136.575*ts; that change is registered at fast rise 1366 and the last conversion starts at
+* fast rise 1446.
+.param t_slow={155.75*tf} t_fast={136.575*ts}
+.param t_end={1467*tf}
+
+.include $ROOT/cells/ltadc_analog.spice
+.model ltadc_seq_model d_cosim(simulation="$ROOT/build/seq/ltadc_seq.so" delay=500p)
+.include $ROOT/benches/ltadc_dut.inc
+
+* clock: 2 ns edges centred on k*tf and m*ts, switched while both clocks are low
+Vclk_fast clk_fast 0 pulse(0 {vdd} {tf-1n} 2n 2n {tf/2-2n} {tf})
+Vclk_slow clk_slow 0 pulse(0 {vdd} {ts-1n} 2n 2n {ts/2-2n} {ts})
+Vsel sel 0 pwl(0 0 {t_slow} 0 {t_slow+1n} 1 {t_fast} 1 {t_fast+1n} 0)
+Bclk clk_src 0 V = v(clk_fast) * (1 - v(sel)) + v(clk_slow) * v(sel)
+
+Vrstn rstn_src 0 pwl(0 0 {4.5*tf} 0 {4.5*tf+2n} {vdd})
+Vspeed speed_src 0 pwl(0 {vdd} {t_slow} {vdd} {t_slow+2n} 0 {t_fast} 0 {t_fast+2n} {vdd})
+Vstart start_src 0 pwl(0 0 {4.5*tf} 0 {4.5*tf+2n} {vdd} {134.5*tf} {vdd} {134.5*tf+2n} 0
++ {t_slow} 0 {t_slow+2n} {vdd} {126.5*ts} {vdd} {126.5*ts+2n} 0
++ {t_fast} 0 {t_fast+2n} {vdd})
+
+* Each input changes in cycle 5 of the conversion before it.
+Bvin vin 0 V = {v1} + ({v2}-{v1})*u(time-{89*tf}) + ({v3}-{v2})*u(time-{109*tf})
++ + ({v4}-{v3})*u(time-{129*tf}) + ({v5}-{v4})*u(time-{101*ts})
++ + ({v6}-{v5})*u(time-{121*ts})
+Bvinp vinp_src 0 V = {vcm} + v(vin)/2
+Bvinn vinn_src 0 V = {vcm} - v(vin)/2
+
+.csparam tf={tf} ts={ts} vdd={vdd} vrefp={vrefp} vrefn={vrefn} vcm={vcm} ibias={ibias}
+.csparam v1={v1} v2={v2} v3={v3} v4={v4} v5={v5} v6={v6} t_end={t_end}
+
+.control
+set num_threads=1
+save v(code) v(valid) i(vvdd) i(vvrefp) i(vvrefn) i(vvcm)
+tran 5n $&t_end 0 25n
+
+meas tran code_1 find v(code) when v(valid)=0.9 fall=1
+meas tran code_2 find v(code) when v(valid)=0.9 fall=2
+meas tran code_3 find v(code) when v(valid)=0.9 fall=3
+meas tran code_4 find v(code) when v(valid)=0.9 fall=4
+meas tran code_5 find v(code) when v(valid)=0.9 fall=5
+meas tran code_6 find v(code) when v(valid)=0.9 fall=6
+
+let t0 = 84*tf
+let t1 = 144*tf
+meas tran ivdd_fast avg i(vvdd) from=$&t0 to=$&t1
+meas tran ivrefp_fast avg i(vvrefp) from=$&t0 to=$&t1
+meas tran ivrefn_fast avg i(vvrefn) from=$&t0 to=$&t1
+meas tran ivcm_fast avg i(vvcm) from=$&t0 to=$&t1
+let t0 = 96*ts
+let t1 = 136*ts
+meas tran ivdd_slow avg i(vvdd) from=$&t0 to=$&t1
+meas tran ivrefp_slow avg i(vvrefp) from=$&t0 to=$&t1
+meas tran ivrefn_slow avg i(vvrefn) from=$&t0 to=$&t1
+meas tran ivcm_slow avg i(vvcm) from=$&t0 to=$&t1
+
+* source currents flow out of the positive terminal as negative values
+let power_fast_uw = -1e6*(vdd*ivdd_fast + vrefp*ivrefp_fast + vrefn*ivrefn_fast + vcm*ivcm_fast - ibias*vdd)
+let power_slow_uw = -1e6*(vdd*ivdd_slow + vrefp*ivrefp_slow + vrefn*ivrefn_slow + vcm*ivcm_slow - ibias*vdd)
+let full_scale_v = vrefp - vrefn
+let vin_1 = v1
+let vin_2 = v2
+let vin_3 = v3
+let vin_4 = v4
+let vin_5 = v5
+let vin_6 = v6
+print vin_1 code_1 vin_2 code_2 vin_3 code_3 vin_4 code_4 vin_5 code_5 vin_6 code_6
+print full_scale_v power_fast_uw power_slow_uw
+.endc
+.end
