@@ -5,7 +5,7 @@ SEQ_DIR := build/seq
 SEQ_SO := $(SEQ_DIR)/ltadc_seq.so
 RTL := rtl/ltadc_seq.sv rtl/ltadc_seq_cosim.sv
 
-.PHONY: all seq lint test demo signoff clean
+.PHONY: all seq lint test demo signoff logic-reset clean
 
 all: seq
 
@@ -27,7 +27,14 @@ lint:
 	verilator --lint-only -Wall --top-module ltadc_seq_cosim $(RTL)
 
 test: seq lint
+	$(PYTHON) -c 'import numpy, pytest' 2>/dev/null || $(PYTHON) -m pip install --quiet numpy pytest
 	$(PYTHON) -m pytest -q tests
+
+# Prints unknown_outputs for the sign-off row logic_reset.
+logic-reset:
+	mkdir -p build/logic
+	iverilog -g2012 -o build/logic/reset.vvp rtl/ltadc_seq.sv tests/logic/ltadc_seq_reset_tb.sv
+	vvp -n build/logic/reset.vvp
 
 demo: seq
 	signoff sim signoff/adc.toml function --corner tt

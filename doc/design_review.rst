@@ -1,0 +1,69 @@
+Design review
+=============
+
+The plan was reviewed before any design work by working concrete cases through it, and each
+fault found was shown with numbers. The plan carries every fix below. The last column names the
+bench or run that covers the row today, or says plainly that it is not covered yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - A fine DAC that tied more charge-sharing groups at each decision changed the fine
+       comparator's input-referred offset from one decision to the next. At a 4 mV offset one
+       fine code was lost in every coarse step.
+     - high
+     - The fine DAC keeps all 64 units of a side on FP/FN at every decision and switches only
+       their plates among the four rails, so a comparator offset is one constant shift.
+     - Not covered yet. The ``model_mismatch`` bench and a model unit test (a fixed fine
+       comparator offset moves all 63 fine thresholds equally) come with the model. The
+       structure itself is in ``ltadc_fdac``.
+   * - R2
+     - Over-range works by extrapolation. A compressing input pair and a 12 mV coarse
+       comparator offset add up to 1 LSB of DNL at every coarse transition.
+     - medium
+     - Coarse comparator offset at most 2 mV and fine at most 5 mV (3 sigma); interpolation
+       error at most 0.06 LSB; the model uses each amplifier's measured transfer curve.
+     - ``dc_fast`` and ``dc_slow`` put two inputs 1 mV beside coarse transitions. The
+       amplifier transfer curve is in ``benches/blocks/core_transfer.sp``. ``model_mismatch``
+       is not built yet.
+   * - R3
+     - The gain follows R/U_T from a fixed bias current, so it spreads from 5.9 to 10.6 over
+       the corners, and the fine comparator noise grows at the low-gain corner.
+     - medium
+     - Gain window 5.5 to 11, fine comparator noise at most 0.4 mV rms, no saturation at gain
+       11 and 1.62 V.
+     - ``core_offset`` prints ``gain_a`` and ``gain_b`` at every corner. ``model_sndr`` is
+       not built yet.
+   * - R4
+     - At one eighth of the current the folding sources refer more offset, and sized for fast
+       mode they bring the A/B offset difference to 0.95 mV at 3 sigma.
+     - medium
+     - Offset shares are sized in slow mode, and the CDAC is near 12 pF a side to keep the
+       attenuation at 0.65.
+     - ``core_offset`` takes the worse of both speeds. The 20-sample ``core_offset_mismatch``
+       row runs on the schematic until the core is drawn.
+   * - R5
+     - After a slow-to-fast change the folding current was still 31% low when the next
+       conversion was allowed.
+     - medium
+     - The sequencer ignores START for 80 cycles of the new clock after a speed change.
+     - ``function`` changes speed both ways and converts right after each hold-off.
+   * - R6
+     - SPEED went straight to the bias and the loads, so a change during a conversion shrank
+       both held residues.
+     - low
+     - SPEED enters the sequencer, which registers it only between frames.
+     - ``function`` changes SPEED only between frames. The logic testbench case with a change
+       in mid-conversion is not built yet.
+   * - R7
+     - No series-parallel arrangement of equal segments gives 8:1 with every segment in use.
+     - low
+     - Accepted. Fast mode uses half of the load segments.
+     - ``core_offset_mismatch``, on the schematic until the core is drawn.
