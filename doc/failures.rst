@@ -1,25 +1,99 @@
 Design failures
 ===============
 
-Each entry is a failure met while the converter was built, with its cause and the fix.
+Each entry is a failure met while the converter was built, with its cause and the fix. Open
+ones say so.
+
+Coarse DAC
+----------
+
+Reference steps settled slowly
+   A pfet_01v8 reference switch at 1.4 V of gate drive is weak (about 9 kohm um at tt), so a
+   near-minimum switch on group 1 gave a 10 ns time constant on 2.25 pF. The reference
+   switches now scale with their group (group 1: pfet w = 6, nfet w = 2), and the worst step
+   settles to 0.1 LSB in 30 ns at tt with the amplifier load on the top plates.
+
+Top-plate reset and input switches did not conduct near VCM at ss_cold
+   Standard-threshold transmission gates at 0.9 V on a 1.62 V supply measured about
+   400 kohm um, and the top plates did not return to VCM within the tracking time. The reset
+   and input gates use nfet_01v8_lvt and pfet_01v8_lvt (22 kohm um at ss_cold), and tracking
+   settles to 0.1 LSB in 0.5 us at tt and 1.1 us at ss_cold.
+
+Sub-LSB transfer errors that were simulator noise
+   With the default relative tolerance of 1e-3 the floating top plates drifted by up to
+   0.7 LSB between decisions in slow mode, with a random sign from step to step. The block
+   benches run at ``reltol=1e-5``, where the step errors fall to 1e-4 LSB. The converter benches
+   run at ``reltol=1e-4`` (set in ``signoff/adc.toml``), which costs about 60% more timepoints.
+
+Comparators and fine DAC
+------------------------
+
+Fine comparator decided wrong at +1 mV
+   A strong tail ended the integration phase in under 1 ns, and the input pair's kickback
+   reversed the 1 mV input before the latch separated. A NAND SR latch also loaded the two latch
+   nodes unequally, depending on its stored state. The tails are now weak (0.5/1 fine, 1/1
+   coarse) and equal inverters sit between the latch nodes and a NOR SR latch.
+
+Fine DAC gain fell 3.5% once the fine comparator fired
+   The comparator tail floated during reset and recharged slowly, so the gate charge taken
+   from the floating FP/FN depended on the time since the last decision. The tail now resets to
+   VDD with the other internal nodes, so the charge returns after every decision (transfer
+   error 0.02 LSB). The dummy input pair on CDAC B has drain and source on VDD to match that
+   reset state.
+
+Fine DAC plates did not reach the rails at ss_cold
+   Standard-threshold rail gates read about 450 kohm at 0.9 V, 1.62 V and -20 C, and the
+   transfer was 6.5 LSB wrong. The rail gates and the FP/FN reset gates use LVT devices
+   (about 14 kohm at ss_cold).
+
+Comparator power above its share (open)
+   The channel charge of the 70 um2 coarse input pair is drawn from VDD at every decision, so
+   the comparators take 2.37 uW at tt against their 2 uW share. A 60 um2 pair gave 2.10 uW but
+   brought the 3-sigma offsets to 1.86 mV (coarse) and 4.7 mV (fine), too close to their
+   limits, so the larger pair stays. The converter as a whole is well inside its power limit.
+
+Offset bench read -7.7 mV at tt
+   Trapezoidal ringing with a 1 ns input step made a glitch on OUTP that an edge measurement
+   took as the trip point. The offset bench integrates with gear and samples OUTP 100 ns after
+   each clock rise.
+
+Residue amplifiers, hold and bias
+---------------------------------
+
+Long PMOS devices had no model
+   pfet_01v8 with l above 20 um stops with "could not find a valid modelname" in this kit, so
+   the long folding sources and the PBIAS diode are two l = 20 devices in series.
+
+Rails near 1.5 V
+   pfet_01v8 has a threshold of about 1.05 V, so a follower from a 0.45 V hold node put the
+   rails above what the fine DAC gates pass. The followers and cascodes are pfet_01v8_lvt, with
+   each follower's bulk on its own source.
+
+Slow recovery after the coarse search
+   The tail current exceeded the folding current, so a saturating input during the coarse
+   search pulled a fold node down and put the large input pair into triode. Recovery took
+   700 ns at tt. The folding current was raised above the tail current.
+
+Sequencer and benches
+---------------------
 
 Sequencer outputs past bit 31 read wrong in ngspice
----------------------------------------------------
-
-The first cosimulation wrapper had one 37-bit output vector. The shim that ``vlnggen``
-compiles in tests each output bit with a 32-bit shift, so bits 32 to 36 read back as bits 0
-to 4. The wrapper now has two output vectors (``ctrl``, 26 bits, and ``code``, 11 bits). The
-Makefile checks the order in which ``vlnggen`` lists them, since it sorts ports by width.
+   The first cosimulation wrapper had one 37-bit output vector. The shim that ``vlnggen``
+   compiles in tests each output bit with a 32-bit shift, so bits 32 to 36 read back as bits 0
+   to 4. The wrapper now has two output vectors (``ctrl``, 26 bits, and ``code``, 11 bits), and
+   the Makefile checks the order in which ``vlnggen`` lists them, since it sorts ports by width.
 
 Sequencer library named ``.so``
--------------------------------
-
-``vlnggen`` names the library after the first ``*.v`` argument, and the sources are ``*.sv``,
-so it wrote a hidden file ``.so``. The Makefile builds in its own folder and renames the file.
+   ``vlnggen`` names the library after the first ``*.v`` argument, and the sources are
+   ``*.sv``, so it wrote a hidden file ``.so``. The Makefile builds in its own folder and renames
+   the file.
 
 Inputs reached the wrong sequencer pins
----------------------------------------
+   The first test deck listed the d_cosim inputs from bit 0 up, but the shim maps the first node
+   to the most significant bit. Nothing toggled, because the clock went to ``cmp_fine``. The
+   include ``benches/ltadc_dut.inc`` lists every vector most significant bit first.
 
-The first test deck listed the d_cosim inputs from bit 0 up, but the shim maps the first node
-to the most significant bit. Nothing toggled, because the clock went to ``cmp_fine``. The
-include ``benches/ltadc_dut.inc`` now lists every vector most significant bit first.
+Converter benches ran for hours
+   ``tran 1n`` also sets the largest timestep to 1 ns in ngspice, so the first fast DC bench
+   took 14 minutes for 51 us. The benches give the largest step separately, and the sign-off
+   configuration selects the KLU solver, which cut the matrix time by a factor of three.

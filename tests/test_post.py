@@ -114,27 +114,21 @@ def test_dc_log(tmp_path, capsys):
     assert float(out.split("=")[1]) < 0.6
 
 
-def test_missing_code_fails(tmp_path, capsys):
-    text = log([(0.3123, 672), (0.5, 700)]).replace("code_2 = 7.000000e+02\n", "")
-    status, _ = run(tmp_path, "function", text, capsys)
+BROKEN_LOGS = {
+    "missing code": log([(0.3123, 672), (0.5, 700)]).replace("code_2 = 7.000000e+02\n", ""),
+    "garbled code": log([(0.3123, 672)]).replace("6.720000e+02", "6.7x0e+02"),
+    "fractional code": log([(0.3123, 671.5)]),
+    "code out of range": log([(0.3123, 1024)]),
+    "missing full scale": log([(0.3123, 672)]).replace("full_scale_v = 1.000000e+00\n", ""),
+    "not a number": log([(0.3123, 672)]).replace("6.720000e+02", "nan"),
+}
+
+
+@pytest.mark.parametrize("text", BROKEN_LOGS.values(), ids=BROKEN_LOGS.keys())
+def test_broken_log_fails(tmp_path, capsys, text):
+    status, out = run(tmp_path, "function", text, capsys)
     assert status == 1
-
-
-def test_garbled_code_fails(tmp_path, capsys):
-    text = log([(0.3123, 672)]).replace("6.720000e+02", "6.7x0e+02")
-    status, _ = run(tmp_path, "function", text, capsys)
-    assert status == 1
-
-
-def test_fractional_code_fails(tmp_path, capsys):
-    status, _ = run(tmp_path, "function", log([(0.3123, 671.5)]), capsys)
-    assert status == 1
-
-
-def test_missing_full_scale_fails(tmp_path, capsys):
-    text = log([(0.3123, 672)]).replace("full_scale_v = 1.000000e+00\n", "")
-    status, _ = run(tmp_path, "function", text, capsys)
-    assert status == 1
+    assert out == ""
 
 
 def test_empty_or_absent_log_fails(tmp_path, capsys):
