@@ -28,11 +28,13 @@ set num_threads=1
 tran 20n 300u
 let idd = -i(VDDS)
 
-* error 80 cycles of the new clock after each change: 20 us fast, 200 us slow
-meas tran i_fast find idd at=59.9u
-meas tran i_fast_20u find idd at=30u
-meas tran i_slow find idd at=299u
-meas tran i_slow_200u find idd at=260u
+* Error 80 cycles of the new clock after each change (20 us fast, 200 us slow), from averages,
+* because the supply current at one time point carries the integration noise of the large gate
+* and hold capacitances.
+meas tran i_fast avg idd from=56u to=60u
+meas tran i_fast_20u avg idd from=28u to=30u
+meas tran i_slow avg idd from=280u to=300u
+meas tran i_slow_200u avg idd from=240u to=260u
 let err_to_fast_pct = 100*(i_fast_20u-i_fast)/i_fast
 let err_to_slow_pct = 100*(i_slow_200u-i_slow)/i_slow
 print err_to_fast_pct err_to_slow_pct
