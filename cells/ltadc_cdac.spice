@@ -81,7 +81,7 @@ XN Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=
 XP Y A VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 .ends ltadc_cdac_inv
 
-* control buffers: complement B for the sequencer, true T for the other side
+* control buffers: complement B and true T
 .subckt ltadc_cdac_buf IN T B VDD VSS
 XI IN B VDD VSS ltadc_cdac_inv
 XT B T VDD VSS ltadc_cdac_inv

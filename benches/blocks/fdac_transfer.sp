@@ -1,5 +1,7 @@
 ltadc_fdac transfer against a_f*S(c)/64 and settling after each plate switch
 
+.option reltol=1e-5 abstol=1e-14 vntol=1e-8
+
 * supplies and references
 VDDA vdda 0 {vdd}
 VCMS vcms 0 {vcm}
