@@ -66,13 +66,60 @@ Long PMOS devices had no model
 
 Rails near 1.5 V
    pfet_01v8 has a threshold of about 1.05 V, so a follower from a 0.45 V hold node put the
-   rails above what the fine DAC gates pass. The followers and cascodes are pfet_01v8_lvt, with
-   each follower's bulk on its own source.
+   rails above what the fine DAC gates pass. The followers and cascodes are pfet_01v8_lvt.
 
-Slow recovery after the coarse search
-   The tail current exceeded the folding current, so a saturating input during the coarse
-   search pulled a fold node down and put the large input pair into triode. Recovery took
-   700 ns at tt. The folding current was raised above the tail current.
+Folding nodes collapsed after the coarse search
+   During the coarse search the amplifier inputs swing up to 0.35 V a side. In the first cut
+   the tail current exceeded the folding current, at ss_cold even with no input, because the
+   PBIAS mirror sat at 0.15 V of drain voltage under a two-device PMOS diode. A saturating input
+   then pulled a fold node down and put the 2250 um2 input pair into triode, and recovery took
+   1.2 us at ss_cold. The folding sources are now single 120/20 devices from a single diode,
+   and the folding current is 1.2 to 1.26 times the tail over the corners. NMOS sinks at the
+   outputs take the surplus, so the output common mode stays near 0.54 V.
+
+Output sinks moved the tail current
+   With the output sinks on the IBIAS gate line, a starved output drove its sink into triode,
+   kicked the line by 11 mV and left the tail current 2 to 8% off for microseconds. The sinks
+   have their own diode (KBIAS, inside the core). A stack of three sinks recovered its inner
+   nodes with a 165 ns time constant, so each side has one 32/20 sink.
+
+Load switch opened at high output
+   An NMOS switch at the top of the load turned off above about 1.0 V at ss_cold. It doubled
+   the load while the output was saturated, and recovery took 2.7 us. The top switch is a
+   transmission gate.
+
+Fine DAC kicks reached the hold nodes
+   With each follower's bulk on its source, about half of every rail kick from the fine DAC
+   coupled onto the hold node through the follower, and the rail needed 200 ns to settle (0.16
+   to 2 LSB at FP-FN after 120 ns). The follower bulk is on VDD and each follower carries 2 uA,
+   which leaves 0.011 to 0.039 LSB. The follower gain drops to 0.85.
+
+Bias lines after a slow-to-fast change
+   The folding source gates (about 80 pF) fed from a 0.5 uA diode left the supply current 15.6%
+   low 20 us after the change. The PBIAS diode takes 1 uA, and the error is 1.5%.
+
+Mirror ratios off by 8%
+   Narrow mirrors (a w = 4 NMOS from a w = 8 diode) do not ratio by their widths in this kit.
+   The ratios were set by simulation at all three corners.
+
+Offset difference of the core (open)
+   On the schematic with 20 fixed-seed mismatch samples, 4 of 20 samples exceed 1.0 mV of A/B
+   offset difference (sigma 0.36 mV) in an earlier version of the current core. The largest
+   shares are the 60 um2 LVT followers and the weak-inversion output sinks, which were sized
+   for settling. A larger follower adds hold capacitance and breaks the 150 ns output time
+   constant, so this needs a different follower arrangement or a trim.
+
+Fine DAC rail switches that did not conduct
+   The rails sit at 1.0 to 1.3 V common mode, where the NMOS half of an LVT transmission gate
+   reads 8.5 Mohm at ss_cold. The rail switches are single pfet_01v8_lvt devices (11 kohm at
+   0.8 V at ss_cold), driven by active-low selects. A rail below about 0.75 V at ss_cold would
+   make them slow.
+
+Shared gated reference nodes stalled the converter transient
+   A leaner coarse DAC put one large enable device per reference and side in front of six plate
+   drivers. Its block benches ran well, but the converter transient with the KLU solver took
+   93 thousand iterations for its first 3 us. Every plate slice has its own series enable pair,
+   so no node is shared between plates through switch channels.
 
 Sequencer and benches
 ---------------------
@@ -94,6 +141,9 @@ Inputs reached the wrong sequencer pins
    include ``benches/ltadc_dut.inc`` lists every vector most significant bit first.
 
 Converter benches ran for hours
-   ``tran 1n`` also sets the largest timestep to 1 ns in ngspice, so the first fast DC bench
-   took 14 minutes for 51 us. The benches give the largest step separately, and the sign-off
-   configuration selects the KLU solver, which cut the matrix time by a factor of three.
+   ``tran 1n`` also sets the largest timestep to 1 ns in ngspice, and the first fast DC bench
+   was stopped after ten minutes. With a separate largest step it still took 14 minutes for
+   51 us, at 16 ms a timepoint for 1381 MOSFETs with the default sparse solver. The sign-off
+   configuration selects KLU, which cut the matrix time by a factor of three, and the coarse
+   and fine DACs were rebuilt with shared break-before-make timing (753 MOSFETs in all). The
+   three converter benches at tt now take under 8 minutes together.
