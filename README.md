@@ -53,7 +53,7 @@ PDK under `$PDK_ROOT` and the `signoff` command), two commands do all the set-up
 
 ```
 make demo    # builds the sequencer and converts at the typical corner; prints codes and power
-make test    # unit tests of the measurement scripts and a lint of the sequencer
+make test    # unit tests of the measurement script and the netlist rules, and a sequencer lint
 ```
 
 `signoff` is the project's sign-off tool and is needed to run the benches. Its last line is
