@@ -48,7 +48,9 @@ bench or run that covers the row today, or says plainly that it is not covered y
      - Offset shares are sized in slow mode, and the CDAC is near 12 pF a side to keep the
        attenuation at 0.65.
      - ``core_offset`` takes the worse of both speeds. The 20-sample ``core_offset_mismatch``
-       row runs on the schematic until the core is drawn.
+       row runs on the schematic until the core is drawn, and it is not met yet: 5 of 20
+       samples exceed 1.0 mV, because the rail followers and output sinks were sized for
+       settling.
    * - R5
      - After a slow-to-fast change the folding current was still 31% low when the next
        conversion was allowed.

@@ -2,7 +2,13 @@ Design failures
 ===============
 
 Each entry is a failure met while the converter was built, with its cause and the fix. Open
-ones say so.
+ones say so. Every figure here comes from a schematic simulation: the block benches in
+``benches/blocks/`` (``cdac_settle``, ``cdac_transfer``, ``cmp_decide``, ``cmp_offset``,
+``fdac_transfer``, ``core_settle``, ``core_rails``, ``core_transfer``, ``bias_settle``) for
+the blocks, and the converter benches of ``signoff/adc.toml`` for the sequencer and run times.
+The core's mismatch figures come from ``core_offset`` with 20 fixed-seed samples. The
+on-resistance figures of single switches come from scratch DC sweeps that the project does not
+keep.
 
 Coarse DAC
 ----------
@@ -103,11 +109,11 @@ Mirror ratios off by 8%
    The ratios were set by simulation at all three corners.
 
 Offset difference of the core (open)
-   On the schematic with 20 fixed-seed mismatch samples, 4 of 20 samples exceed 1.0 mV of A/B
-   offset difference (sigma 0.36 mV) in an earlier version of the current core. The largest
-   shares are the 60 um2 LVT followers and the weak-inversion output sinks, which were sized
-   for settling. A larger follower adds hold capacitance and breaks the 150 ns output time
-   constant, so this needs a different follower arrangement or a trim.
+   In the sign-off run, 5 of the 20 fixed-seed mismatch samples of ``core_offset`` exceed
+   1.0 mV of A/B offset difference (worst 1.20 mV) on the schematic. The largest shares are the
+   60 um2 LVT followers (about 1.4 mV sigma at the rail) and the weak-inversion output sinks,
+   which were sized for settling. A larger follower adds hold capacitance and breaks the 150 ns
+   output time constant, so this needs another follower arrangement or a trim.
 
 Fine DAC rail switches that did not conduct
    The rails sit at 1.0 to 1.3 V common mode, where the NMOS half of an LVT transmission gate
