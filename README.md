@@ -6,7 +6,7 @@ A 10-bit differential two-step SAR ADC on SKY130 for a multiplexed sensor channe
 
 The converter uses the dual-residue technique. A 6-bit coarse SAR samples the input onto two
 capacitor DACs, A and B, and leaves two residues one coarse step apart. Two matched open-loop
-amplifiers multiply both by about 8 and hold them, and source followers turn the held voltages
+amplifiers multiply both by about 7 and hold them, and source followers turn the held voltages
 into the four reference rails of a 6-bit fine SAR. The fine SAR searches for the point where
 the interpolation of the two residues crosses zero, so the amplifier gain cancels and only the
 offset difference between the two paths reaches the code.
@@ -44,7 +44,10 @@ ff_hot (1.98 V, 85 C).
 The residue amplifiers' gain at the rails (from `core_offset`) is 6.84 fast and 7.33 slow at
 tt, 7.52 and 8.08 at ss_cold, and 5.96 and 6.38 at ff_hot, inside the 5.5 to 11 window. The
 model rows, the logic testbench and the sequencer flow rows are not built yet and stand in
-`signoff/pending`, as does the drawn core.
+`signoff/pending`, as does the drawn core. The run therefore ends with `SIGNOFF OPEN`: all that
+fails is on the pending list, and nothing is signed off yet. Both planted faults (a sequencer
+register pair without reset, and the P-side auxiliary unit of the coarse DAC on the wrong
+phase) are caught.
 
 ## Set-up and use
 
