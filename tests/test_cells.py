@@ -24,6 +24,10 @@ def statements(path):
     return lines
 
 
+def parameter_names(line):
+    return {word.split("=", 1)[0].lower() for word in line.split() if "=" in word}
+
+
 def subckt_names(path):
     return {line.split()[1].lower() for line in statements(path) if line.lower().startswith(".subckt")}
 
@@ -62,13 +66,11 @@ def test_instances_name_known_models(path):
 def test_mosfets_have_junction_geometry(path):
     for line in statements(path):
         if MOSFET.search(line):
-            keys = {word.split("=", 1)[0].lower() for word in line.split() if "=" in word}
-            assert {"w", "l", "ad", "as", "pd", "ps"} <= keys, f"{path.name}: {line}"
+            assert {"w", "l", "ad", "as", "pd", "ps"} <= parameter_names(line), f"{path.name}: {line}"
 
 
 @pytest.mark.parametrize("path", CELLS, ids=lambda path: path.stem)
 def test_no_shared_mismatch_draw(path):
     for line in statements(path):
         if KIT_DEVICE.search(line):
-            keys = {word.split("=", 1)[0].lower() for word in line.split() if "=" in word}
-            assert "m" not in keys and "mult" not in keys, f"{path.name}: {line}"
+            assert not {"m", "mult"} & parameter_names(line), f"{path.name}: {line}"
