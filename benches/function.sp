@@ -35,20 +35,16 @@ Bvin vin 0 V = {v1} + ({v2}-{v1})*u(time-{89*tf}) + ({v3}-{v2})*u(time-{109*tf})
 Bvinp vinp_src 0 V = {vcm} + v(vin)/2
 Bvinn vinn_src 0 V = {vcm} - v(vin)/2
 
+* The largest step follows the slow clock. Every clock edge is a breakpoint, so fast cycles
+* still get their own steps.
+.csparam tmax={ts/20}
 .csparam tf={tf} ts={ts} vdd={vdd} vrefp={vrefp} vrefn={vrefn} vcm={vcm} ibias={ibias}
 .csparam v1={v1} v2={v2} v3={v3} v4={v4} v5={v5} v6={v6} t_end={t_end}
 
 .control
 set num_threads=1
 save v(code) v(valid) i(vvdd) i(vvrefp) i(vvrefn) i(vvcm)
-tran 5n $&t_end 0 25n
-
-meas tran code_1 find v(code) when v(valid)=0.9 fall=1
-meas tran code_2 find v(code) when v(valid)=0.9 fall=2
-meas tran code_3 find v(code) when v(valid)=0.9 fall=3
-meas tran code_4 find v(code) when v(valid)=0.9 fall=4
-meas tran code_5 find v(code) when v(valid)=0.9 fall=5
-meas tran code_6 find v(code) when v(valid)=0.9 fall=6
+tran 5n $&t_end 0 $&tmax
 
 let t0 = 84*tf
 let t1 = 144*tf
@@ -66,14 +62,7 @@ meas tran ivcm_slow avg i(vvcm) from=$&t0 to=$&t1
 * source currents flow out of the positive terminal as negative values
 let power_fast_uw = -1e6*(vdd*ivdd_fast + vrefp*ivrefp_fast + vrefn*ivrefn_fast + vcm*ivcm_fast - ibias*vdd)
 let power_slow_uw = -1e6*(vdd*ivdd_slow + vrefp*ivrefp_slow + vrefn*ivrefn_slow + vcm*ivcm_slow - ibias*vdd)
-let full_scale_v = vrefp - vrefn
-let vin_1 = v1
-let vin_2 = v2
-let vin_3 = v3
-let vin_4 = v4
-let vin_5 = v5
-let vin_6 = v6
-print vin_1 code_1 vin_2 code_2 vin_3 code_3 vin_4 code_4 vin_5 code_5 vin_6 code_6
-print full_scale_v power_fast_uw power_slow_uw
+print power_fast_uw power_slow_uw
 .endc
+.include $ROOT/benches/ltadc_codes.inc
 .end
