@@ -1,4 +1,6 @@
-ltadc_core input-referred offsets of paths A and B and their difference, fast and slow
+ltadc_core input-referred offsets of paths A and B and their difference, DC and held, fast and slow
+.option reltol=1e-5 abstol=1e-14 vntol=1e-8
+.param thold=50n
 
 * supplies and bias
 VDDS vdd_src 0 {vdd}
@@ -9,8 +11,9 @@ CBS vdd ibias 1p
 VCMS vcm_src 0 {vcm}
 RCM vcm_src vcm 1k
 
-* controls: tracking, speed set in .control
-VTRK trkh 0 {vdd}
+* Tracking at DC and at the start of each transient, hold from thold on. Speed is set in .control.
+VTRK trk 0 pwl(0 {vdd} {thold} {vdd} {thold+1n} 0)
+RTRK trk trkh 50
 VSPD spd 0 {vdd}
 
 * both paths get the same differential input through the CDAC top-plate impedance
@@ -31,12 +34,21 @@ CBN inbn vcm 12p
 XBIAS ibias spd pbias pcas pfol vdd 0 ltadc_bias
 XCORE inap inan inbp inbn rap ran rbp rbn trkh spd ibias pbias pcas pfol vdd 0 ltadc_core
 
+* fine DAC load on each rail
+CLAP rap 0 0.4p
+CLAN ran 0 0.4p
+CLBP rbp 0 0.4p
+CLBN rbn 0 0.4p
+
 .save v(vd) v(rap) v(ran) v(rbp) v(rbn)
 
 .control
 set num_threads=1
 
-* fast sweep; a crossing that is not found leaves its figure unprinted
+* Every measure has its own name, so a crossing or a held value that is not found stops the
+* run instead of leaving an earlier value behind.
+
+* fast, DC
 dc VDIF -8m 8m 0.2m
 let ya = v(rap)-v(ran)
 let yb = v(rbp)-v(rbn)
@@ -52,8 +64,27 @@ let offset_a_mv = 1e3*zero_a
 let offset_b_mv = 1e3*zero_b
 let diff_fast = abs(offset_a_mv-offset_b_mv)
 
-* slow sweep
+* Held rails: two inputs 4 mV apart, hold at thold, rails read 1.5 cycles later. The
+* offset is where the line through both held differences crosses zero.
+alter VDIF dc=-2m
+tran 2n 450n
+let ya = v(rap)-v(ran)
+let yb = v(rbp)-v(rbn)
+meas tran ha_lo find ya at=425n
+meas tran hb_lo find yb at=425n
+alter VDIF dc=2m
+tran 2n 450n
+let ya = v(rap)-v(ran)
+let yb = v(rbp)-v(rbn)
+meas tran ha_hi find ya at=425n
+meas tran hb_hi find yb at=425n
+let held_a_mv = 1e3*(-2m-tran1.ha_lo*4m/(ha_hi-tran1.ha_lo))
+let held_b_mv = 1e3*(-2m-tran1.hb_lo*4m/(hb_hi-tran1.hb_lo))
+let held_diff = abs(held_a_mv-held_b_mv)
+
+* slow, DC
 alter VSPD dc=0
+alter VDIF dc=0
 dc VDIF -8m 8m 0.2m
 let ya = v(rap)-v(ran)
 let yb = v(rbp)-v(rbn)
@@ -69,14 +100,43 @@ let offset_a_slow_mv = 1e3*zero_a_slow
 let offset_b_slow_mv = 1e3*zero_b_slow
 let diff_slow = abs(offset_a_slow_mv-offset_b_slow_mv)
 
-* fast figures come back from the first sweep's plot
+* slow, held: the same edge, read 1.5 slow cycles later
+alter VDIF dc=-2m
+tran 20n 3.9u
+let ya = v(rap)-v(ran)
+let yb = v(rbp)-v(rbn)
+meas tran ha_lo_slow find ya at=3.8u
+meas tran hb_lo_slow find yb at=3.8u
+alter VDIF dc=2m
+tran 20n 3.9u
+let ya = v(rap)-v(ran)
+let yb = v(rbp)-v(rbn)
+meas tran ha_hi_slow find ya at=3.8u
+meas tran hb_hi_slow find yb at=3.8u
+let held_a_slow_mv = 1e3*(-2m-tran3.ha_lo_slow*4m/(ha_hi_slow-tran3.ha_lo_slow))
+let held_b_slow_mv = 1e3*(-2m-tran3.hb_lo_slow*4m/(hb_hi_slow-tran3.hb_lo_slow))
+let held_diff_slow = abs(held_a_slow_mv-held_b_slow_mv)
+
+* gather the figures from their plots
 let diff_fast = dc1.diff_fast
 let gain_a = dc1.gain_a
 let gain_b = dc1.gain_b
 let offset_a_mv = dc1.offset_a_mv
 let offset_b_mv = dc1.offset_b_mv
-let offset_diff_mv = (diff_fast+diff_slow+abs(diff_fast-diff_slow))/2
-print offset_diff_mv gain_a gain_b gain_a_slow gain_b_slow
+let held_a_mv = tran2.held_a_mv
+let held_b_mv = tran2.held_b_mv
+let held_diff = tran2.held_diff
+let diff_slow = dc2.diff_slow
+let gain_a_slow = dc2.gain_a_slow
+let gain_b_slow = dc2.gain_b_slow
+let offset_a_slow_mv = dc2.offset_a_slow_mv
+let offset_b_slow_mv = dc2.offset_b_slow_mv
+
+let dc_diff_mv = (diff_fast+diff_slow+abs(diff_fast-diff_slow))/2
+let held_diff_mv = (held_diff+held_diff_slow+abs(held_diff-held_diff_slow))/2
+let offset_diff_mv = (dc_diff_mv+held_diff_mv+abs(dc_diff_mv-held_diff_mv))/2
+print offset_diff_mv dc_diff_mv held_diff_mv gain_a gain_b gain_a_slow gain_b_slow
 print offset_a_mv offset_b_mv offset_a_slow_mv offset_b_slow_mv
+print held_a_mv held_b_mv held_a_slow_mv held_b_slow_mv
 .endc
 .end

@@ -66,6 +66,10 @@ Offset bench read -7.7 mV at tt
 Residue amplifiers, hold and bias
 ---------------------------------
 
+The first entries below were met on the first two cuts of the core. The offset work that
+followed removed the degeneration, the output sinks and their KBIAS diode, so the fixes that
+name them describe those cuts and not the current one.
+
 Long PMOS devices had no model
    pfet_01v8 with l above 20 um stops with "could not find a valid modelname" in this kit, so
    the long folding sources and the PBIAS diode are two l = 20 devices in series.
@@ -108,12 +112,39 @@ Mirror ratios off by 8%
    Narrow mirrors (a w = 4 NMOS from a w = 8 diode) do not ratio by their widths in this kit.
    The ratios were set by simulation at all three corners.
 
-Offset difference of the core (open)
-   In the sign-off run, 5 of the 20 fixed-seed mismatch samples of ``core_offset`` exceed
-   1.0 mV of A/B offset difference (worst 1.20 mV) on the schematic. The largest shares are the
-   60 um2 LVT followers (about 1.4 mV sigma at the rail) and the weak-inversion output sinks,
-   which were sized for settling. A larger follower adds hold capacitance and breaks the 150 ns
-   output time constant, so this needs another follower arrangement or a trim.
+Offset difference of the core
+   In the sign-off run of the second cut, 5 of the 20 fixed-seed mismatch samples of
+   ``core_offset`` exceeded 1.0 mV of A/B offset difference (worst 1.20 mV) on the schematic.
+   The share table in the design notes of the core shows why: the folding sources (0.45 mV fast,
+   0.61 mV slow of A/B sigma), the 60 um2 LVT followers (0.34 mV) and the output sinks (0.17 to
+   0.21 mV). Each current source refers its mismatch through I * R_L / G, and the degeneration
+   and the sink surplus made that drop large. Three cuts followed, each run over the same 20
+   samples at tt on the schematic.
+
+   1. No degeneration, no sinks, folding sources as switched stacks of eight 30/10 segments,
+      followers of four 30/4 fingers (480 um2) and the MIM hold unit kept. Worst 0.563 mV, A/B
+      rms 0.24 mV fast and 0.23 mV slow, measured in DC only. Rejected on settling: the hold
+      time constant reached 208 ns at ss_cold and ``core_rails`` 0.27 LSB, because the 30/4
+      followers sat in moderate inversion at 2 uA with a large gate capacitance.
+   2. Followers of three 60/2 fingers at 3 uA, no MIM unit, an LVT hold PMOS, folding stacks
+      still 30/10. Worst 0.853 mV over DC and held rails, A/B rms 0.30 mV fast and 0.28 mV slow.
+      The sensitivity deck put 0.30 mV on the folding sources alone in fast mode, where only
+      half of each stack conducts.
+   3. Folding segments 42/14 and the PBIAS diode at 3 uA. Worst 0.746 mV, none of the 20 above
+      1.0 mV, sensitivity total 0.30 mV fast and 0.24 mV slow. This is the current cut.
+
+Hold node recovered slowly after a saturating search
+   An outlying amplifier output reached about 1.0 V at ss_cold, where the standard PMOS half of
+   the hold switch barely conducts, and the follower gate recharged through it at 0.15 V/us
+   (``hold_err_lsb`` 0.885). The PMOS half is now pfet_01v8_lvt and both halves are w = 2,
+   which with the later follower change leaves 0.058 LSB.
+
+PBIAS line settled slowly after the folding sources grew
+   With the switched stacks the PBIAS line carries more gate area, and its 1 uA diode left the
+   supply current 6.6% off 20 us after a change to fast mode. The diode now carries 3 uA, which
+   leaves 1.2% and costs 3.6 uW in fast mode. Widening its NMOS feed three times first moved the
+   fold-to-tail ratio to 1.30, and the diode stack (32/14) was set by simulation for 1.19 to
+   1.21 at every corner and both speeds.
 
 Fine DAC rail switches that did not conduct
    The rails sit at 1.0 to 1.3 V common mode, where the NMOS half of an LVT transmission gate
@@ -153,3 +184,50 @@ Converter benches ran for hours
    configuration selects KLU, which cut the matrix time by a factor of three, and the coarse
    and fine DACs were rebuilt with shared break-before-make timing (753 MOSFETs in all). The
    three converter benches at tt now take under 8 minutes together.
+
+Core layout
+-----------
+
+The layout figures come from ``make layout-devices`` (the device test cell) and from the core's
+GDS passed through the kit's KLayout deck, Magic's full DRC, Magic's extraction and netgen, with
+the wiring capacitance read from ``build/extracted/ltadc_core.spice``.
+
+Contact cuts off the grid
+   Cut arrays were centred on an off-grid midpoint and each cut was snapped on its own, so the
+   pitch alternated between 0.355 and 0.365 um and broke the contact spacing (ct.2, mcon.2). The
+   first cut is now placed on the 5 nm grid and the others follow at the exact pitch.
+
+Dummy gates that floated
+   The first-metal tie of each dummy gate started 0.1 um above its strip's column, so both dummy
+   gates floated, LVS found four transistors where the schematic had two, and met1 spacing
+   failed. The tie now covers the whole column, so every dummy is shorted and LVS drops it.
+
+Gate contact at minimum length
+   At l = 0.15 the widened gate head left 0.05 um of poly around the contact, under Magic's
+   0.08 um (licon.8a). The head poly now starts 0.08 um below the contact.
+
+Diffusion too far from a tap
+   A switch placed 16 um from the substrate ring failed the latch-up rule (LU.2). The MOS rows
+   draw no body tie of their own, so the core places a tap strip between every two diffusion
+   islands and at both row ends.
+
+Hold nodes coupled through the port spines
+   With the vertical spines sorted by name, the four hold nodes ran side by side at 0.8 um pitch
+   for hundreds of micrometres, with 39 to 43 fF between them (rails 20 to 23 fF). A grounded
+   spine now follows every hold and rail spine, and a ground track separates them in every
+   channel, which leaves under 1 fF.
+
+Unequal neighbours of the fold nodes
+   One fold node lay beside a ground track and carried 90 fF to ground against 19 to 32 fF for
+   the other three. Every net of a path now has a ground shield on both sides, in tracks and
+   spines alike.
+
+Hold wiring unequal between P and N
+   The upper hold capacitors left into a channel of their own, which added a track and put 252 to
+   257 fF on them against 233 fF on the lower ones. All four now leave downwards into the same
+   channel, mirrored.
+
+Cross-path coupling in the capacitor array
+   Leaving downwards, the AP and BN hold wires shared a column gap at 0.3 um spacing and coupled
+   by 3.3 fF. The capacitor pitch grew from 9 to 10 um and a grounded fourth-metal strip runs
+   between the two lanes, which leaves 1.15 fF.

@@ -1,0 +1,159 @@
+Residue amplifier core
+======================
+
+``ltadc_core`` holds the two residue amplifiers (A and B, one subcircuit used twice), the four
+hold switches and the four rail followers. Each amplifier is an NMOS-input folded cascode with
+res_high_po loads. The converter only cares about the difference between the two paths'
+offsets, so the core is sized for that difference first. Gain, interpolation error and
+settling come second. Every figure below comes from the schematic with the kit's device
+models. Nothing here is from an extracted layout.
+
+Amplifier
+---------
+
+The input pair runs in weak inversion with no degeneration. Because of that, the load that gives
+a gain of about 8 is small (about 225 kohm fast), and every current source refers less of its
+mismatch to the input. A source carrying ``I`` shifts the input by ``dI * R_L / G``, and with
+no degeneration that is ``(dI/I) * I / gm``. Without degeneration the pair compresses more,
+which is what the interpolation error below measures.
+
+The folding sources carry 1.19 to 1.21 times the tail current over the three corners and
+both speeds. That is enough to keep the fold nodes up when the whole tail current flows
+through one side, and leaves no surplus to take away. The output sinks of the first cut are
+gone. The output rests at ``I_load * R_L``, near 0.5 V.
+
+Both speeds keep the folding sources at the same overdrive. Each source is a stack of eight
+equal segments (pfet_01v8, 42/14). In fast mode two series pairs run in parallel, and in slow
+mode all eight run in series, so W/L drops by 8 together with the current. The PBIAS diode in
+``ltadc_bias`` is the same stack at 32/14 and switches the same way, so the mirror ratio holds
+in both speeds. Fast mode uses only half of the stack, which is why the fast folding share in
+the table is larger than the slow one. The loads switch in the same 8:1 pattern.
+
+The followers are pfet_01v8_lvt with their bulk on VDD. There are three 60/2 fingers in each
+(360 um2), wide enough to stay in weak inversion at 3 uA. The follower gates, about 0.45 pF,
+are the hold capacitance, and there is no MIM unit.
+
+Ports did not change.
+
+Sizes
+-----
+
+====================  ==================================  =====================================
+group                 devices (each path, each side)      reason
+====================  ==================================  =====================================
+input pair            3 x nfet_01v8 100/7.5 a side        2250 um2 a side, 0.07 mV
+tail                  nfet_01v8 26/12                     3.6 uA fast, 0.45 uA slow
+folding source        8 x pfet_01v8 42/14, switched       gm/I near 5/V in both speeds
+cascode               pfet_01v8_lvt 10/1                  headroom under the fold node
+load                  8 x res_high_po 0.69/430, switched  225 kohm fast, 1.8 Mohm slow at tt
+hold switch           nfet_01v8 2/0.15, pfet_01v8_lvt     conducts up to 1.0 V at ss_cold
+                      2/0.35
+follower              3 x pfet_01v8_lvt 60/2              360 um2, weak inversion
+follower source       pfet_01v8 96/4                      3 uA fast
+PBIAS diode (bias)    8 x pfet_01v8 32/14, switched,      3 uA fast, so the gate line settles
+                      fed by nfet_01v8 24/12              after a speed change
+====================  ==================================  =====================================
+
+Offset shares
+-------------
+
+The shares come from DC sensitivities. ``sweeps/core/shares.py`` flattens the core and puts a
+0 V source in series with every MOSFET gate. It sets each source to 1 mV in turn, reads how far
+each path's input-referred offset moves, and weights that shift with the device's threshold
+sigma. The sigma comes from the kit's coefficients in ``models_global.spice`` (nfet_01v8
+3.356 mV um, pfet_01v8 5.856, pfet_01v8_lvt 10.89, nfet_01v8_lvt 5.456). Each load segment gets
+a 1 mV series source instead, weighted with the voltage across it times the res_high_po body
+coefficient (2.06% um). Each entry is the sigma of the A/B difference that the group gives
+(both paths, in quadrature). The run is ``signoff sim sweeps/core/shares.toml core_shares
+--corner tt``, and the figures are at tt, in mV referred to the amplifier input.
+
+===================  ==========  ==========  =========  =========
+group                first cut   first cut   new core   new core
+                     fast        slow        fast       slow
+===================  ==========  ==========  =========  =========
+input pairs          0.143       0.143       0.143      0.143
+folding sources      0.449       0.613       0.213      0.140
+folding switches     --          --          0.028      0.000
+cascodes             0.060       0.082       0.027      0.033
+output sinks         0.169       0.209       --         --
+tail                 0.000       0.000       0.000      0.000
+followers            0.341       0.321       0.128      0.115
+follower sources     0.083       0.065       0.059      0.046
+loads                0.062       0.039       0.068      0.045
+degeneration         0.040       0.022       --         --
+hold switches (DC)   0.000       0.000       0.000      0.000
+**total**            **0.618**   **0.745**   **0.302**  **0.242**
+===================  ==========  ==========  =========  =========
+
+The tail is common to both sides of a path and refers no offset. In DC, the hold switches only
+pass the output. Their charge injection shows up in the held-rail figure of ``core_offset``.
+Over the 20 samples below, the held A/B difference differs from the DC one by 0.008 mV rms (at
+most 0.023 mV) in both speeds.
+
+The same deck at ss_cold gives 0.286 mV fast and 0.225 mV slow. At ff_hot it gives 0.331 mV fast
+and 0.299 mV slow. At ff_hot the slow-mode folding switches add 0.136 mV, because the off
+minimum-length switches of the fast arrangement leak at 85 C into a source that carries only
+0.55 uA. Longer switches would remove that share. This has not been tried yet.
+
+Mismatch run
+------------
+
+``signoff sim sweeps/blocks.toml core_offset --corner tt -D worker=core`` runs the bench and its
+20 fixed-seed samples. ``offset_diff_mv`` is the largest of four A/B differences: the DC
+difference and the held-rail difference, each in fast and in slow mode. The held-rail
+difference is measured like this. Two transients with the inputs 4 mV apart open the hold
+switches, the held rails are read 1.5 clock cycles later, and the offset is where the line
+through both held differences crosses zero.
+
+=======================================  =========  =========
+figure (20 samples, tt)                  first cut  new core
+=======================================  =========  =========
+worst offset_diff_mv                     1.197      0.746
+samples above 1.0 mV                     5          0
+sigma of A/B difference, DC, fast        --         0.252
+sigma of A/B difference, DC, slow        --         0.239
+sigma of offset_a, fast / slow           0.48/0.58  0.20/0.15
+=======================================  =========  =========
+
+With 20 samples the sigma is known only to about 16%. The sensitivity total (0.30 mV fast)
+is the better estimate.
+
+Gain and block benches
+----------------------
+
+These figures are from ``signoff sim sweeps/blocks.toml BENCH --corner tt,ss_cold,ff_hot
+--samples 0 -D worker=core``, on the schematic. The gain is measured at the rails.
+
+==========================================  ========  ========  ========
+figure                                      tt        ss_cold   ff_hot
+==========================================  ========  ========  ========
+gain fast (core_offset, gain_a)             7.55      9.20      5.96
+gain slow (core_offset, gain_a_slow)        8.35      10.26     6.54
+interp_err_lsb fast (core_transfer)         0.193     0.201     0.144
+interp_err_slow_lsb (core_transfer)         0.234     0.315     0.169
+rail common mode fast, V (core_transfer)    1.09      1.23      0.93
+hold time constant fast, ns (core_settle)   119       146       96
+hold time constant slow, ns (core_settle)   1007      1226      815
+hold_err_lsb fast (core_settle)             0.029     0.058     0.027
+hold_err_slow_lsb (core_settle)             0.0005    0.0015    0.0013
+rail_err_lsb (core_rails)                   0.098     0.008     0.030
+err_to_fast_pct (bias_settle)               1.20      1.16      1.19
+err_to_slow_pct (bias_settle)               -0.07     -0.05     -0.09
+core and bias power fast, uW (core_settle)  61.7      52.2      71.5
+core and bias power slow, uW (core_settle)  9.56      8.10      11.18
+==========================================  ========  ========  ========
+
+Open points:
+
+- The slow-mode interpolation error at ss_cold is 0.315 LSB, just above its 0.3 LSB budget. It
+  is the pair's own compression, since the amplifier outputs show the same figure as the rails.
+  A little degeneration in slow mode alone would fix it. Slow mode has some offset margin for
+  that.
+- ``core_rails`` reads 0.098 LSB at tt against the fine DAC's 0.05 LSB share, while ss_cold
+  and ff_hot read 0.008 and 0.030 (first cut 0.014 to 0.044). The error is nearly the same at
+  all six codes, so it looks like a shift rather than a kick that has not settled yet. Releasing
+  FP/FN earlier did not change it, and neither did a MIM unit on the hold node or a
+  standard-threshold hold switch. The cause is still open.
+- The core and bias draw 10.7 uW more in fast mode and 1.3 uW more in slow mode than in the
+  first cut (core_settle, tt). Of this, 7.2 uW goes to the followers (3 uA instead of 2 uA) and
+  3.6 uW to the PBIAS diode.

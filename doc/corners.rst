@@ -1,0 +1,449 @@
+Corners beyond the sign-off set
+===============================
+
+The sign-off corners pair slow transistors with a low supply, cold and high-resistance
+passives (ss_cold), and fast transistors with a high supply, heat and low-resistance passives
+(ff_hot). A real part can sit anywhere inside the supply range of 1.62 to 1.98 V and the
+temperature range of -20 to 85 C, and its passives do not follow its transistors. We run each
+block's shortest testbench at seven crossings of those ranges with ``make crossed``, and the
+converter's fast DC test over five mismatch samples with ``make mismatch``. Both run outside CI
+and judge nothing that the specification signs off.
+
+Every figure on this page was simulated on the schematic netlists in ``cells/`` with the kit's
+device models and junction areas. None comes from an extracted layout or from the
+real-number model.
+
+Crossed corners
+---------------
+
+``sweeps/crossed.toml`` holds the crossings. References, common mode, bias current and clocks
+are those of the sign-off corners (VREFP 1.4 V, VREFN 0.4 V, VCM 0.9 V, IBIAS 1 uA, CLK 4 MHz
+and 400 kHz). The kit moves resistors and capacitors together, both low or both high.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Transistors
+     - VDD (V)
+     - Temperature (C)
+     - Resistors and capacitors
+     - Why
+   * - sf_1v62_cold
+     - sf
+     - 1.62
+     - -20
+     - typical
+     - skewed NMOS and PMOS where switches conduct least and latches are slowest
+   * - fs_1v62_cold
+     - fs
+     - 1.62
+     - -20
+     - typical
+     - the other skew at the same end
+   * - ff_1v62_hot
+     - ff
+     - 1.62
+     - 85
+     - low
+     - fast and hot at the low supply
+   * - ss_1v62_hot
+     - ss
+     - 1.62
+     - 85
+     - high
+     - slow and hot at the low supply
+   * - ss_1v98_cold
+     - ss
+     - 1.98
+     - -20
+     - high
+     - slow and cold at the high supply
+   * - ss_rclow_1v62_hot
+     - ss
+     - 1.62
+     - 85
+     - low
+     - low-resistance loads with slow devices when hot, the least gain
+   * - ff_rchigh_1v62_cold
+     - ff
+     - 1.62
+     - -20
+     - high
+     - high-resistance loads with fast devices when cold, the most gain
+
+The skewed corners are run at the low, cold end rather than at 1.8 V and 27 C, because that is
+where the transmission gates and the comparators have the least margin. In the three supply
+and temperature crossings the passives follow the transistors as in the sign-off corners
+(slow with high, fast with low). The last two corners reverse that pairing.
+
+The rows below are the project's own. Their limits come from the block budgets of the
+architecture plan (section Blocks), except where the last column says otherwise.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Testbench and figure
+     - Limit
+     - Source of the limit
+   * - gain_a_fast, gain_b_fast, gain_a_slow, gain_b_slow
+     - ``core_transfer``: gain of each path at zero residue, each speed
+     - 5.5 to 11
+     - core gain window
+   * - interpolation_fast, interpolation_slow
+     - ``core_transfer``: interpolation error for residues from -0.3 to 1.3 steps
+     - at most 0.3 LSB
+     - core interpolation error
+   * - offset_difference
+     - ``core_offset``: A/B offset difference without mismatch, worse speed
+     - at most 1.0 mV
+     - the specification's core offset row
+   * - decide_coarse, decide_fine
+     - ``cmp_decide``: CLK to output at 1 mV
+     - at most 20 ns
+     - comparator decision time
+   * - comparator_sign, comparator_hold
+     - ``cmp_decide``: wrong decisions at 1 mV, and decisions lost before the next reset
+     - 0
+     - our own: the decision time means nothing if the sign is wrong
+   * - fdac_settle
+     - ``fdac_transfer``: FP/FN within 0.05 LSB after each plate switch
+     - at most 125 ns
+     - fine DAC settling in half a fast cycle
+   * - fdac_transfer
+     - ``fdac_transfer``: largest transfer error over eight codes
+     - at most 0.1 LSB
+     - our own, twice the settling band
+   * - cdac_track, cdac_initial_step, cdac_largest_step
+     - ``cdac_settle``: sampled charge after 2 us of tracking, and the top plates half a fast
+       cycle after the initial split state and after the largest step
+     - at most 0.1 LSB
+     - coarse DAC settling
+   * - bias_to_fast, bias_to_slow
+     - ``bias_settle``: supply current 80 cycles of the new clock after a speed change,
+       against its final value
+     - -2 to +2 %
+     - our own; the plan asks the bias to settle within 80 cycles but gives no band
+
+Results at the crossed corners
+------------------------------
+
+One run of ``make crossed`` made every figure below: ``signoff run sweeps/crossed.toml -v -j 3
+-D worker=crossed``, configuration ``crossed-crossed``, on the schematics of commit 6d2c65d
+with uncommitted changes in ``.ci/run``, ``Makefile``, ``benches/dc_fast.sp``,
+``benches/dc_slow.sp``, ``benches/function.sp`` and ``signoff/adc.toml`` and new files in
+``layout/``, ``signoff/`` and ``tests/cases/``. None of those changes touches ``cells/`` or the
+six testbenches, and the cells were the same at the end of the run. The run took 28 minutes
+on three cores and ended with ``SIGNOFF FAIL``, because 3 of its 18 rows missed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - sf_1v62_cold
+     - fs_1v62_cold
+     - ff_1v62_hot
+     - ss_1v62_hot
+     - ss_1v98_cold
+     - ss_rclow_1v62_hot
+     - ff_rchigh_1v62_cold
+   * - gain_a_fast, gain_b_fast
+     - 7.08
+     - 7.21
+     - 5.71
+     - 6.60
+     - 7.86
+     - **5.48 (missed)**
+     - 7.82
+   * - gain_a_slow, gain_b_slow
+     - 7.60
+     - 7.76
+     - 6.16
+     - 7.08
+     - 8.38
+     - 5.97
+     - 8.33
+   * - interpolation_fast (LSB)
+     - 0.053
+     - 0.047
+     - 0.044
+     - 0.017
+     - 0.044
+     - 0.042
+     - 0.039
+   * - interpolation_slow (LSB)
+     - 0.064
+     - 0.062
+     - 0.052
+     - 0.038
+     - 0.050
+     - 0.051
+     - 0.053
+   * - offset_difference (mV)
+     - 1.2e-7
+     - 4.6e-8
+     - 2.4e-8
+     - 2.3e-7
+     - 3.7e-7
+     - 5.7e-7
+     - 2.3e-8
+   * - decide_coarse (ns)
+     - 6.0
+     - 7.6
+     - 7.2
+     - 9.6
+     - 6.4
+     - 9.6
+     - 5.7
+   * - decide_fine (ns)
+     - 5.1
+     - 6.3
+     - 5.6
+     - 8.0
+     - 5.5
+     - 8.0
+     - 4.6
+   * - comparator_sign, comparator_hold
+     - 0, 0
+     - 0, 0
+     - 0, 0
+     - 0, 0
+     - 0, 0
+     - 0, 0
+     - 0, 0
+   * - fdac_settle (ns)
+     - 80.7
+     - 77.5
+     - 66.3
+     - 91.3
+     - 92.6
+     - 67.5
+     - 89.5
+   * - fdac_transfer (LSB)
+     - 0.0027
+     - 0.0023
+     - 0.0007
+     - 0.0100
+     - 0.0098
+     - 0.0006
+     - 0.0083
+   * - cdac_track (LSB)
+     - 0.0006
+     - 0.0005
+     - 0.0016
+     - 0.0004
+     - 0.0005
+     - 0.0004
+     - 0.0006
+   * - cdac_initial_step (LSB)
+     - 0.0001
+     - 0.0001
+     - 0.0006
+     - 0.0001
+     - 0.0001
+     - 0.0001
+     - below 0.0001
+   * - cdac_largest_step (LSB)
+     - 0.0001
+     - 0.0001
+     - below 0.0001
+     - 0.0001
+     - 0.0001
+     - 0.0001
+     - below 0.0001
+   * - bias_to_fast (%)
+     - -1.12
+     - -1.13
+     - **-2.26 (missed)**
+     - **-2.40 (missed)**
+     - -0.99
+     - **-2.39 (missed)**
+     - -1.09
+   * - bias_to_slow (%)
+     - 0.0002
+     - 0.0003
+     - 0.0015
+     - 0.0018
+     - 0.0002
+     - 0.0016
+     - 0.0003
+
+Paths A and B read the same gain to four digits, because the schematic has no mismatch. The
+offset difference is therefore only numerical noise. The testbenches also print figures
+that no row judges. The loaded CDAC attenuation (``a_eff_loaded`` of ``cdac_settle``) is 0.647
+at ff_1v62_hot and ss_rclow_1v62_hot, 0.677 at the skewed corners and 0.703 where the
+capacitors are high. The rails of the core (``core_transfer``, fast) sit between 0.69 V
+(swing_min at ff_1v62_hot) and 1.52 V (swing_max at ss_1v98_cold).
+
+Comparators, coarse DAC and fine DAC
+   Both comparators decide within 9.6 ns at 1 mV everywhere, with no wrong or lost decision.
+   The slowest corner is ss at 1.62 V and 85 C, and the passives do not change it. Both DACs
+   settle with wide margin, and none of these blocks needed a change.
+
+Residue amplifier gain at ss_rclow_1v62_hot (open)
+   Low-resistance loads at 85 C put the fast-mode gain at 5.48, just under the window's 5.5.
+   Slow mode reads 5.97. The gain follows R_L/U_T, so the corner that pairs the low
+   resistors with heat has the least gain whatever the transistors do (ff_1v62_hot reads 5.71
+   with the same passives). Because the gain cancels in the interpolation, the code does not
+   move with it, but the fine comparator's noise and the over-range budget are referred
+   through it. The core is outside the files of this sweep, so the case stays in
+   ``sweeps/crossed.toml`` as a missed row.
+
+Bias settling after a slow-to-fast change (open)
+   At 85 C and 1.62 V the supply current is still 2.26 to 2.40% low 20 us after the change to
+   fast mode, against our own band of 2%. The sign-off corners read -1.51% (tt), -1.16%
+   (ss_cold) and -1.98% (ff_hot) in the same testbench (``bias_settle`` run on its own at the
+   three corners of ``sweeps/blocks.toml``, ``-D worker=crossed``, same commit and cells).
+   The change back to slow mode settles within 0.002%. Whether 2.4% matters is for the
+   converter to show: the ``function`` testbench converts right after the hold-off, but it
+   has not been run at these corners.
+
+What this run does not cover
+   ``core_offset`` ran in the version of the commit, which measures the offset in DC only. The
+   held-rail measurement that was added to that testbench afterwards was not run at the
+   crossed corners. ``fdac_transfer`` drives the fine DAC from ideal rails around VCM, while
+   the core puts its rails as low as 0.69 V (ff_1v62_hot) and 0.76 V (fs_1v62_cold), where
+   the PMOS rail switches have the least drive (see Fine DAC from low rails below). No
+   converter testbench, and no saturation check at gain 11, was run at a crossed corner.
+
+Mismatch of the whole converter
+-------------------------------
+
+``sweeps/mismatch.toml`` runs ``dc_fast`` with the post script ``tools/ltadc_post.py dc``, with
+the cells and simulator options of ``signoff/adc.toml`` (KLU), at tt without mismatch and over
+five fixed-seed mismatch samples (seeds 1 to 5). Each run converts the six inputs of the fast
+DC test. Inputs 3 and 4 sit 1 mV (0.51 LSB) below the coarse transition at code 512 and above
+the one at code 640, so a coarse transition that moves by more than half an LSB against the
+fine codes flips one of them.
+
+One run of ``make mismatch`` made these figures: ``signoff sim sweeps/mismatch.toml dc_fast
+-j 6 -D worker=crossed``, configuration ``mismatch-crossed``, on the schematics. It started
+on commit 6d2c65d with uncommitted changes in ``.ci/run``, ``Makefile``,
+``benches/core_offset.sp``, ``benches/dc_fast.sp``, ``benches/dc_slow.sp``,
+``benches/function.sp``, ``doc/design_review.rst`` and ``signoff/adc.toml`` and new files in
+``benches/``, ``layout/``, ``signoff/`` and ``tests/``. The changes to ``dc_fast`` and its code
+measurements were committed as f8a3c4e during the run, so the testbench is that of f8a3c4e.
+``cells/`` was the same in both commits and did not change during the run. The six runs took
+10 minutes side by side.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Code 1
+     - Code 2
+     - Code 3
+     - Code 4
+     - Code 5
+     - Code 6
+     - Fit error (LSB)
+   * - ideal converter
+     - 25
+     - 301
+     - 511
+     - 640
+     - 838
+     - 998
+     -
+   * - tt, no mismatch
+     - 25
+     - 300
+     - 511
+     - 640
+     - 838
+     - 998
+     - 0.388
+   * - sample 1
+     - 26
+     - 301
+     - 512
+     - 640
+     - 838
+     - 999
+     - 0.640
+   * - sample 2
+     - 25
+     - 300
+     - 510
+     - 639
+     - 837
+     - 997
+     - 0.317
+   * - sample 3
+     - 26
+     - 301
+     - 512
+     - 641
+     - 839
+     - 999
+     - 0.388
+   * - sample 4
+     - 25
+     - 300
+     - 511
+     - 640
+     - 838
+     - 998
+     - 0.388
+   * - sample 5
+     - 26
+     - 301
+     - 512
+     - 641
+     - 838
+     - 999
+     - 0.467
+
+The inputs are -0.950, -0.412, -0.001, +0.251, +0.637 and +0.950 V. Every sample meets the
+fast linearity limit of 1.5 LSB, and the worst fit error is 0.64 LSB (sample 1). Mismatch
+moves no code by more than one from the run without mismatch. Samples 2, 3 and 4 move all six
+codes together, which is an offset of the whole converter, and the line absorbs it.
+
+Samples 1 and 5 bend the line. In sample 1 the codes of inputs 1, 2, 3 and 6 rise by one
+while inputs 4 and 5 stay, so input 4 lies 0.64 LSB below the line and input 3 lies 0.38 LSB
+above it. In sample 5 only input 5 stays, 0.47 LSB below the line. A code is the converter's
+straight line plus the local error at that input, truncated, so a residual r only places the
+local error between r - 0.5 and r + 0.5 LSB. Beside the coarse transition at input 4 of
+sample 1 the local error therefore lies between -1.14 and -0.14 LSB, and in samples 2 to 5
+the inputs beside coarse transitions place it within 0.82 LSB. Six inputs cannot
+tell whether a coarse transition has moved by a whole LSB, so these runs show how far
+mismatch moves the codes (one code at most) but do not bound the DNL. The DNL row of the
+specification is judged on the real-number model with mismatch parameters, which is not
+built yet.
+
+Checks outside both targets
+---------------------------
+
+Two short sweeps were run once from scratch configurations that the project does not keep,
+with the crossed corners of ``sweeps/crossed.toml``. Their figures are from the schematics.
+
+Fine DAC from low rails
+   ``fdac_transfer`` with all four rails moved down so that the lowest one sits at 0.68 V or
+   at 0.61 V (same differences, Ra 0.16 V and Rb -0.02 V) was run at sf_1v62_cold,
+   fs_1v62_cold, ff_1v62_hot and ss_1v62_hot. Settling stays within 118 ns everywhere. The
+   transfer error stays within 0.016 LSB except at sf_1v62_cold, where it reaches 0.18 LSB
+   with the lowest rail at 0.68 V and 2.05 LSB at 0.61 V. At that corner the core keeps its
+   rails above 1.02 V (``core_transfer``, fast), and the corners whose rails come down to
+   0.69 V and 0.76 V (ff_1v62_hot and fs_1v62_cold) pass at 0.61 V. No crossed corner
+   therefore takes the fine DAC where it fails, but a core that lowers its rail common mode
+   must be checked against this.
+
+Rails of the core driving the fine DAC
+   ``core_rails`` (rail error 120 ns after each plate switch of a fast search, against the
+   same codes held for 2 us) was run at the seven crossed corners and at tt, ss_cold and
+   ff_hot of ``sweeps/blocks.toml``. These runs used the core and bias of the working copy
+   as they stood after the runs above, which are being redesigned and are not those of
+   either commit. The error is 0.002 to 0.040 LSB at six crossed corners, 0.113 LSB at
+   ss_1v98_cold, and 0.098 LSB (tt), 0.008 LSB (ss_cold) and 0.030 LSB (ff_hot) at the
+   sign-off corners, against the fine DAC budget of 0.05 LSB for the rails.
+
+Running the sweeps
+------------------
+
+``make crossed`` and ``make mismatch`` run in the checkout, print every figure as a table and
+exit with an error if any row was missed or a run failed. ``SWEEP_WORKER=name`` puts the
+runs in ``build/signoff/crossed-name`` and ``build/signoff/mismatch-name.sim.dc_fast``, so
+that several people can run them at once. ``make crossed`` runs 42 simulations, three at a
+time. ``make mismatch`` builds the sequencer first and runs six converter simulations side
+by side.
