@@ -44,3 +44,50 @@ signoff: seq
 
 clean:
 	rm -rf build
+
+# Layout test cell: one device of each kind through both DRC decks, LVS and extraction
+.PHONY: layout-devices
+layout-devices:
+	$(PYTHON) layout/ltadc_layout_devices.py build/gds/ltadc_layout_devices.gds
+	$(PYTHON) layout/render.py build/gds/ltadc_layout_devices.gds build/gds/ltadc_layout_devices.png
+	signoff run tests/cases/layout_devices.toml --only drc,lvs
+	signoff extract tests/cases/layout_devices.toml
+
+# Sweeps outside CI. Each prints its figures as a table and fails if any row was missed.
+SWEEP_WORKER ?= main
+CROSSED_OUT := build/signoff/crossed-$(SWEEP_WORKER)
+MISMATCH_OUT := build/signoff/mismatch-$(SWEEP_WORKER).sim.dc_fast
+
+.PHONY: crossed mismatch
+
+crossed:
+	status=0; \
+	signoff run sweeps/crossed.toml -v -j 3 -D worker=$(SWEEP_WORKER) || status=$$?; \
+	test -s $(CROSSED_OUT)/spec/values.csv || status=1; \
+	{ head -n 1 $(CROSSED_OUT)/spec/values.csv; tail -n +2 $(CROSSED_OUT)/spec/values.csv | sort -t, -k1,1 -s; } \
+		| column -t -s,; \
+	exit $$status
+
+# signoff sim gives only the range of each code over the samples, so the codes of every run
+# are listed from its log. The nominal run and the five samples take about 10 minutes side by side.
+mismatch: seq
+	status=0; \
+	signoff sim sweeps/mismatch.toml dc_fast -j 6 -D worker=$(SWEEP_WORKER) || status=$$?; \
+	test -s $(MISMATCH_OUT)/spec/values.csv || status=1; \
+	column -t -s, $(MISMATCH_OUT)/spec/values.csv; \
+	echo "codes of the six inputs"; \
+	for run in $(MISMATCH_OUT)/spec/dc_fast/*; do \
+		codes=$$(grep -E '^code_[1-6] = ' $$run/run.log | awk '{ printf " %d", $$3 }'); \
+		echo "$$(basename $$run):$$codes"; \
+		test $$(echo $$codes | wc -w) -eq 6 || status=1; \
+	done; \
+	exit $$status
+
+# Layout of the residue-amplifier core
+.PHONY: layout
+layout:
+	$(PYTHON) layout/ltadc_core.py build/gds/ltadc_core.gds
+
+.PHONY: layout-png
+layout-png: layout
+	$(PYTHON) layout/render.py build/gds/ltadc_core.gds doc/ltadc_core.png --width 900

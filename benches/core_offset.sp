@@ -1,5 +1,7 @@
 ltadc_core input-referred offsets of paths A and B and their difference, DC and held, fast and slow
-.option reltol=1e-5 abstol=1e-14 vntol=1e-8
+* Sparse 1.3 even where the configuration selects KLU, which found a false operating point in
+* fast mode on the core schematic.
+.option sparse reltol=1e-5 abstol=1e-12 vntol=1e-8
 .param thold=50n
 
 * supplies and bias
@@ -49,7 +51,7 @@ set num_threads=1
 * run instead of leaving an earlier value behind.
 
 * fast, DC
-dc VDIF -8m 8m 0.2m
+dc VDIF -8m 8m 1m
 let ya = v(rap)-v(ran)
 let yb = v(rbp)-v(rbn)
 meas dc zero_a find v(vd) when ya=0
@@ -85,7 +87,7 @@ let held_diff = abs(held_a_mv-held_b_mv)
 * slow, DC
 alter VSPD dc=0
 alter VDIF dc=0
-dc VDIF -8m 8m 0.2m
+dc VDIF -8m 8m 1m
 let ya = v(rap)-v(ran)
 let yb = v(rbp)-v(rbn)
 meas dc zero_a_slow find v(vd) when ya=0

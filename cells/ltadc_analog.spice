@@ -23,15 +23,17 @@ XBIAS IBIAS SPD PBIAS PCAS PFOL VDD VSS ltadc_bias
 XFDAC RAP RAN RBP RBN VCM FP FN FRST FZ F5 F4 F3 F2 F1 F0 VDD VSS ltadc_fdac
 XCMPF FP FN CKF CMPF CMPFN VDD VSS ltadc_cmp_fine
 
-* estimated wire loads
-CWAP AP VSS 80f
-CWAN AN VSS 80f
-CWBP BP VSS 80f
-CWBN BN VSS 80f
-CWRAP RAP VSS 40f
-CWRAN RAN VSS 40f
-CWRBP RBP VSS 40f
-CWRBN RBN VSS 40f
+* Estimated wire loads of the routes between blocks. The core is drawn, and its own wiring on the
+* CDAC top plates (about 210 fF) and on the rails (about 130 fF) comes from its extraction, so
+* these stand only for the top-level routes to the CDACs, the comparator and the fine DAC.
+CWAP AP VSS 40f
+CWAN AN VSS 40f
+CWBP BP VSS 40f
+CWBN BN VSS 40f
+CWRAP RAP VSS 20f
+CWRAN RAN VSS 20f
+CWRBP RBP VSS 20f
+CWRBN RBN VSS 20f
 CWFP FP VSS 15f
 CWFN FN VSS 15f
 CWCMPC CMPC VSS 5f

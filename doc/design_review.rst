@@ -69,3 +69,47 @@ bench or run that covers the row today, or says plainly that it is not covered y
      - low
      - Accepted. Fast mode uses half of the load segments.
      - ``core_offset_mismatch``, on the schematic until the core is drawn.
+   * - R8
+     - The A/B offset difference of the core missed its row in 5 of 20 fixed-seed samples
+       (rms 0.65 mV). A current source refers its mismatch through I * R_L / G, about 0.19 V for
+       a folding source of the first cut, and the 60 um2 LVT followers and the output sinks
+       added about as much.
+     - high
+     - No degeneration, so R_L drops at the same gain. No output sinks, so the folding sources
+       carry no surplus. Folding sources switch their W/L with the speed, as the loads do, and
+       the followers are 480 um2 each, sized together with the hold window.
+     - ``core_offset_mismatch`` over 20 samples, on the schematic in ``signoff/adc.toml`` and on
+       the extracted core in ``signoff/core.toml``. The share table by device group is in the
+       design notes of the core.
+   * - R9
+     - ``core_offset`` was a DC sweep with the hold switches closed, so the charge injected by
+       the hold switches never reached the figure.
+     - medium
+     - ``core_offset`` also measures the held rails after the hold switches open and prints the
+       larger of DC and held, in both speeds.
+     - ``core_offset``
+   * - R10
+     - The CI estimate left out the fault phase, the core configuration and the model's own
+       transistor run, and came to 195 to 230 CPU minutes against 180.
+     - medium
+     - Faults aim at short benches (the auxiliary-phase fault at ``linearity_fast``, the layout
+       fault at ``lvs``), the slow-mode benches take their largest timestep from the slow clock,
+       and ``.ci/run`` prints its wall and CPU time.
+     - The times that ``.ci/run`` prints.
+   * - R11
+     - The DNL roll-up added per-sample constants (A/B offset difference, compression) in
+       quadrature, though they repeat at every coarse transition of a sample.
+     - medium
+     - Per-sample constants add linearly. The row is the worst of ten samples, and DNL and
+       missing codes come from the model's transition levels found with its noise off.
+     - Covered by the model work, which is not built yet: a tools test in which a noise-free
+       ideal model reads zero DNL and one unit of CDAC B off by 1% reads the predicted DNL, and
+       ``model_mismatch``.
+   * - R12
+     - Reported: cap_mim_m3_1 draws 2.8% um of mismatch, which would put the CDAC term of the
+       DNL at 0.82 LSB. Not a fault. That coefficient belongs to the legacy model, while the
+       simulations use the continuous models at 0.47% um.
+     - none
+     - No change.
+     - Covered by the model work, which is not built yet: ``model_mismatch`` characterises the
+       CDAC weights of each sample and so measures the unit sigma that it uses.

@@ -28,8 +28,14 @@ Top-plate reset and input switches did not conduct near VCM at ss_cold
 Sub-LSB transfer errors that were simulator noise
    With the default relative tolerance of 1e-3 the floating top plates drifted by up to
    0.7 LSB between decisions in slow mode, with a random sign from step to step. The block
-   benches run at ``reltol=1e-5``, where the step errors fall to 1e-4 LSB. The converter benches
-   run at ``reltol=1e-4`` (set in ``signoff/adc.toml``), which costs about 60% more timepoints.
+   benches run at ``reltol=1e-5``, where the step errors fall to 1e-4 LSB. An earlier version of
+   this note said that the converter benches run at ``reltol=1e-4``. They never did: the
+   sign-off configuration sets only the KLU solver, so they run at the default 1e-3. We measured
+   the difference on ``dc_fast`` at tt with the resized core (``signoff sim``, schematic). At
+   1e-4 the run took 886 s of CPU against 522 s, and the input at -0.412 V read code 300
+   against 301 (ideal 301). The other five codes were equal, and the fit error was 0.39 LSB
+   against 0.34 LSB. The converter benches stay at 1e-3 to fit CI's time, so their codes can be
+   1 LSB off from a tighter run.
 
 Comparators and fine DAC
 ------------------------
