@@ -36,10 +36,11 @@ logic-reset:
 	iverilog -g2012 -o build/logic/reset.vvp rtl/ltadc_seq.sv tests/logic/ltadc_seq_reset_tb.sv
 	vvp -n build/logic/reset.vvp
 
-demo: seq
+demo: seq layout
 	signoff sim signoff/adc.toml function --corner tt
 
-signoff: seq
+signoff: seq layout
+	signoff run signoff/core.toml
 	signoff run signoff/adc.toml
 
 clean:
@@ -70,7 +71,7 @@ crossed:
 
 # signoff sim gives only the range of each code over the samples, so the codes of every run
 # are listed from its log. The nominal run and the five samples take about 10 minutes side by side.
-mismatch: seq
+mismatch: seq layout
 	status=0; \
 	signoff sim sweeps/mismatch.toml dc_fast -j 6 -D worker=$(SWEEP_WORKER) || status=$$?; \
 	test -s $(MISMATCH_OUT)/spec/values.csv || status=1; \

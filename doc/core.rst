@@ -157,3 +157,77 @@ Open points:
 - The core and bias draw 10.7 uW more in fast mode and 1.3 uW more in slow mode than in the
   first cut (core_settle, tt). Of this, 7.2 uW goes to the followers (3 uA instead of 2 uA) and
   3.6 uW to the PBIAS diode.
+
+Layout
+------
+
+``layout/ltadc_core.py`` draws the core with klayout.db on the kit's layers, and ``make layout``
+writes ``build/gds/ltadc_core.gds``. ``layout/devices.py`` holds one short function for each
+device kind (MOS finger rows, res_high_po bars, taps, via stacks, labels). There is no router.
+Between two bands of devices runs a channel of third-metal tracks, one for each net, and every
+terminal drops straight to its track on second metal. Nets that appear in more than one
+channel are joined by second-metal spines in the left margin, where the 16 ports are labelled.
+``make layout-devices`` passes a small test cell with one device of each kind through both DRC
+decks and LVS, and ``make layout-png`` renders the picture below.
+
+.. image:: ltadc_core.png
+   :width: 45%
+
+The bands, from top to bottom:
+
+==========================  ==========================================================================
+band                        contents and order
+==========================  ==========================================================================
+folding sources             two mirrored rows of 16 segments (segments 1 to 4 above, 5 to 8 below),
+                            order AP BP AN BN BN AN BP AP, twice, with dummies at both ends
+cascodes and PMOS switches  8 cascode islands in the same order with dummies, then the fold and load
+                            switches and the PMOS halves of the inverters
+hold channel                one track per hold node, all four over the same span
+rails                       the NMOS and LVT PMOS hold switches, then 24 follower fingers (30/2, six a
+                            rail) in groups of four that reverse every group, then the follower
+                            sources in common-centroid order, each array with dummies
+NMOS                        inverter halves, load switches and the two tails
+loads                       132 bars of 107.5 um (four a segment) interleaved bar by bar as AP AN BP BN
+                            BN BP AN AP, with dummy bars at both edges
+input pairs                 two mirrored rows of 12 units, AP BP AN BN BN AN BP AP AP BP AN BN, so all
+                            four sides share one centroid
+==========================  ==========================================================================
+
+Every net of one path has a grounded track or spine on both sides, so the four paths see the
+same neighbours. Each hold node also keeps an empty track on each side before its shield, and
+the clock lines (TRK, TRKH_B) sit behind a ground track. A tap strip lies between every two
+diffusion islands, which keeps every device within the latch-up distance of a tap.
+
+The drawn core measures 320.6 x 497.4 um (0.159 mm2), far over the plan's 0.035 mm2. The gate
+and resistor areas alone come to about 0.032 mm2, and the channel wiring with a shield beside
+every matched net takes the rest. A hand-placed layout would be much smaller.
+
+Extracted wiring
+~~~~~~~~~~~~~~~~
+
+Wiring capacitance from ``signoff extract`` (capacitance only, in fF, total with the part to
+ground in brackets for the hold nodes):
+
+========  ============  ============  ============  ============
+node      AP            AN            BP            BN
+========  ============  ============  ============  ============
+hold      63.1 (34.6)   61.0 (33.3)   68.2 (36.3)   65.4 (35.8)
+rail      131.0         129.6         134.1         129.1
+output    127.2         128.1         126.1         125.8
+fold      339.0         336.7         344.5         341.8
+========  ============  ============  ============  ============
+
+The B hold nodes carry 3 to 5 fF more than the A ones because their tracks sit higher in the
+channel and their drops cross more levels, and the P and N nodes differ by about the same amount
+in both paths. The rail figure includes 15 to 17 fF to the hold node inside the followers.
+
+What the layout adds to the offset
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Without mismatch the extracted core reads an A/B offset difference of 0.004 mV at tt, all of it
+in the held figure (the held rails of the two paths differ by about 30 uV), which agrees with
+the unequal hold wiring. With the 20 fixed-seed samples at tt
+(``signoff sim signoff/core.toml core_offset --corner tt``, extracted) the worst sample reads
+0.655 mV and every sample is under 1.0 mV, against 0.746 mV for the worst schematic sample.
+The extracted netlist lists its devices in another order, so a seed does not give the same draws
+in both views, and the two figures only show that the spread is about the same.

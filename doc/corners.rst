@@ -281,31 +281,114 @@ Comparators, coarse DAC and fine DAC
    The slowest corner is ss at 1.62 V and 85 C, and the passives do not change it. Both DACs
    settle with wide margin, and none of these blocks needed a change.
 
-Residue amplifier gain at ss_rclow_1v62_hot (open)
-   Low-resistance loads at 85 C put the fast-mode gain at 5.48, just under the window's 5.5.
-   Slow mode reads 5.97. The gain follows R_L/U_T, so the corner that pairs the low
-   resistors with heat has the least gain whatever the transistors do (ff_1v62_hot reads 5.71
-   with the same passives). Because the gain cancels in the interpolation, the code does not
-   move with it, but the fine comparator's noise and the over-range budget are referred
-   through it. The core is outside the files of this sweep, so the case stays in
-   ``sweeps/crossed.toml`` as a missed row.
+Residue amplifier gain at ss_rclow_1v62_hot (closed by the resized core)
+   Low-resistance loads at 85 C put the fast-mode gain of the second cut at 5.48, just under the
+   window's 5.5. Slow mode read 5.97. The gain follows R_L/U_T, so the corner that pairs the low
+   resistors with heat has the least gain whatever the transistors do (ff_1v62_hot read 5.71
+   with the same passives). The resized core reads 5.54 there (see below), so the row is met
+   with little margin, and it stays in ``sweeps/crossed.toml``.
 
-Bias settling after a slow-to-fast change (open)
+Bias settling after a slow-to-fast change (closed by the resized core)
    At 85 C and 1.62 V the supply current is still 2.26 to 2.40% low 20 us after the change to
    fast mode, against our own band of 2%. The sign-off corners read -1.51% (tt), -1.16%
    (ss_cold) and -1.98% (ff_hot) in the same testbench (``bias_settle`` run on its own at the
    three corners of ``sweeps/blocks.toml``, ``-D worker=crossed``, same commit and cells).
-   The change back to slow mode settles within 0.002%. Whether 2.4% matters is for the
-   converter to show: the ``function`` testbench converts right after the hold-off, but it
-   has not been run at these corners.
+   The change back to slow mode settled within 0.002%. With the resized core and its 3 uA
+   PBIAS diode the error is at most 1.30% at every crossing (see below).
 
 What this run does not cover
    ``core_offset`` ran in the version of the commit, which measures the offset in DC only. The
-   held-rail measurement that was added to that testbench afterwards was not run at the
-   crossed corners. ``fdac_transfer`` drives the fine DAC from ideal rails around VCM, while
-   the core puts its rails as low as 0.69 V (ff_1v62_hot) and 0.76 V (fs_1v62_cold), where
-   the PMOS rail switches have the least drive (see Fine DAC from low rails below). No
-   converter testbench, and no saturation check at gain 11, was run at a crossed corner.
+   held-rail version was run at the crossings on the resized core (below). ``fdac_transfer``
+   drives the fine DAC from ideal rails around VCM, while the core puts its rails as low as
+   0.69 V (ff_1v62_hot) and 0.76 V (fs_1v62_cold), where the PMOS rail switches have the least
+   drive (see Fine DAC from low rails below). No converter testbench, and no saturation check
+   at gain 11, was run at a crossed corner.
+
+The resized core at the crossed corners
+---------------------------------------
+
+After the core was resized for its offset row (no degeneration, no output sinks, switched
+folding stacks, larger followers and a 3 uA PBIAS diode), its three testbenches were run again
+at the seven crossings: ``signoff sim sweeps/crossed.toml BENCH --corner <all seven> --samples 0
+-j 2 -D worker=lead`` for ``core_transfer``, ``core_offset`` and ``bias_settle``, on the
+schematic at commit e865bf3. ``core_offset`` ran in its held-rail version with the 0.2 mV DC
+step. The comparator and DAC figures above do not depend on the core and were not run again.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - sf_1v62_cold
+     - fs_1v62_cold
+     - ff_1v62_hot
+     - ss_1v62_hot
+     - ss_1v98_cold
+     - ss_rclow_1v62_hot
+     - ff_rchigh_1v62_cold
+   * - gain_a_fast, gain_b_fast
+     - 8.11
+     - 8.35
+     - 5.72
+     - 7.37
+     - 9.63
+     - 5.54
+     - 9.49
+   * - gain_a_slow, gain_b_slow
+     - 9.06
+     - 9.33
+     - 6.25
+     - 8.04
+     - 10.83
+     - 6.07
+     - 10.58
+   * - interpolation_fast (LSB)
+     - 0.251
+     - 0.237
+     - 0.144
+     - 0.124
+     - 0.248
+     - 0.142
+     - 0.240
+   * - interpolation_slow (LSB)
+     - **0.318 (missed)**
+     - **0.314 (missed)**
+     - 0.169
+     - 0.168
+     - **0.315 (missed)**
+     - 0.168
+     - **0.317 (missed)**
+   * - offset_difference (mV)
+     - 5.9e-8
+     - 5.3e-7
+     - 1.4e-8
+     - 1.2e-8
+     - 1.8e-8
+     - 1.5e-8
+     - 1.5e-7
+   * - bias_to_fast (%)
+     - 1.13
+     - 1.16
+     - 1.25
+     - 1.30
+     - 1.11
+     - 1.29
+     - 1.14
+   * - bias_to_slow (%)
+     - -0.055
+     - -0.051
+     - -0.100
+     - -0.105
+     - -0.043
+     - -0.103
+     - -0.053
+
+The gain now spans 5.54 to 10.83 over the crossings, inside the window at both ends with little
+margin, and the bias settles within 1.3% at every crossing. The slow-mode interpolation error
+misses its 0.3 LSB budget at the four cold crossings, as it does at ss_cold (0.315 LSB). Without
+degeneration the pair compresses more at one eighth of the current, and the cold corners have
+the smallest U_T. A little degeneration in slow mode alone would bring it back. The miss is
+listed in ``signoff/pending`` as ``core_interpolation_slow``, and the row stays in
+``sweeps/crossed.toml``.
 
 Mismatch of the whole converter
 -------------------------------

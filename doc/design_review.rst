@@ -28,11 +28,13 @@ bench or run that covers the row today, or says plainly that it is not covered y
      - Over-range works by extrapolation. A compressing input pair and a 12 mV coarse
        comparator offset add up to 1 LSB of DNL at every coarse transition.
      - medium
-     - Coarse comparator offset at most 2 mV and fine at most 5 mV (3 sigma); interpolation
-       error at most 0.06 LSB; the model uses each amplifier's measured transfer curve.
+     - Coarse comparator offset at most 2 mV and fine at most 5 mV (3 sigma); the model uses
+       each amplifier's measured transfer curve. The interpolation budget was 0.06 LSB and is
+       0.3 LSB since the degeneration went for the offset row (R8).
      - ``dc_fast`` and ``dc_slow`` put two inputs 1 mV beside coarse transitions. The
-       amplifier transfer curve is in ``benches/blocks/core_transfer.sp``. ``model_mismatch``
-       is not built yet.
+       amplifier transfer curve is in ``benches/blocks/core_transfer.sp``, which reads up to
+       0.315 LSB in slow mode at ss_cold on the schematic, over the budget.
+       ``model_mismatch`` is not built yet.
    * - R3
      - The gain follows R/U_T from a fixed bias current, so it spreads from 5.9 to 10.6 over
        the corners, and the fine comparator noise grows at the low-gain corner.
@@ -47,10 +49,8 @@ bench or run that covers the row today, or says plainly that it is not covered y
      - medium
      - Offset shares are sized in slow mode, and the CDAC is near 12 pF a side to keep the
        attenuation at 0.65.
-     - ``core_offset`` takes the worse of both speeds. The 20-sample ``core_offset_mismatch``
-       row runs on the schematic until the core is drawn, and it is not met yet: 5 of 20
-       samples exceed 1.0 mV, because the rail followers and output sinks were sized for
-       settling.
+     - ``core_offset`` takes the worse of both speeds. ``core_offset_mismatch`` runs its 20
+       samples on the extracted core, in ``signoff/core.toml`` and in ``signoff/adc.toml``.
    * - R5
      - After a slow-to-fast change the folding current was still 31% low when the next
        conversion was allowed.
@@ -68,7 +68,8 @@ bench or run that covers the row today, or says plainly that it is not covered y
      - No series-parallel arrangement of equal segments gives 8:1 with every segment in use.
      - low
      - Accepted. Fast mode uses half of the load segments.
-     - ``core_offset_mismatch``, on the schematic until the core is drawn.
+     - ``core_offset_mismatch`` on the extracted core. The load share is in the table of the
+       design notes of the core (0.068 mV fast, 0.045 mV slow).
    * - R8
      - The A/B offset difference of the core missed its row in 5 of 20 fixed-seed samples
        (rms 0.65 mV). A current source refers its mismatch through I * R_L / G, about 0.19 V for
@@ -76,8 +77,9 @@ bench or run that covers the row today, or says plainly that it is not covered y
        added about as much.
      - high
      - No degeneration, so R_L drops at the same gain. No output sinks, so the folding sources
-       carry no surplus. Folding sources switch their W/L with the speed, as the loads do, and
-       the followers are 480 um2 each, sized together with the hold window.
+       carry no surplus. Folding sources switch their W/L with the speed, as the loads do. The
+       followers are three 60/2 LVT fingers (360 um2) at 3 uA, and their gates are the hold
+       capacitance, so the hold window is still met.
      - ``core_offset_mismatch`` over 20 samples, on the schematic in ``signoff/adc.toml`` and on
        the extracted core in ``signoff/core.toml``. The share table by device group is in the
        design notes of the core.
@@ -92,10 +94,11 @@ bench or run that covers the row today, or says plainly that it is not covered y
      - The CI estimate left out the fault phase, the core configuration and the model's own
        transistor run, and came to 195 to 230 CPU minutes against 180.
      - medium
-     - Faults aim at short benches (the auxiliary-phase fault at ``linearity_fast``, the layout
-       fault at ``lvs``), the slow-mode benches take their largest timestep from the slow clock,
-       and ``.ci/run`` prints its wall and CPU time.
-     - The times that ``.ci/run`` prints.
+     - Faults aim at short benches (the auxiliary-phase fault at the ``cdac_aux_step`` row of
+       ``cdac_transfer``, the layout fault at ``lvs``), the slow-mode benches take their largest
+       timestep from the slow clock, and ``.ci/run`` prints its wall and CPU time.
+     - The times that ``.ci/run`` prints. Not met: with the resized core the slow-mode benches
+       at ss_cold take over an hour each, so CI runs far over its budget.
    * - R11
      - The DNL roll-up added per-sample constants (A/B offset difference, compression) in
        quadrature, though they repeat at every coarse transition of a sample.

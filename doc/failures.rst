@@ -191,6 +191,37 @@ Converter benches ran for hours
    and fine DACs were rebuilt with shared break-before-make timing (753 MOSFETs in all). The
    three converter benches at tt now take under 8 minutes together.
 
+Offset bench took minutes a sample on the extracted core
+   With the extracted core, several mismatch samples of ``core_offset`` ran for more than four
+   minutes each, because every point of the DC sweeps needed dynamic gmin stepping. A tighter or
+   looser ``reltol`` and a shunt resistance did not help, and KLU was faster but is not used
+   there (next entry). The sweeps now step 1 mV instead of 0.2 mV, and ``abstol`` is 1 pA
+   instead of 0.01 pA. On the slowest sample this cut the run from 293 s to 80 s of CPU, and
+   the offsets agreed to within 0.01 uV (scratch runs of that sample's deck, extracted, tt).
+
+False operating point with KLU on the core schematic
+   A configuration with KLU and the bias schematic gave the core schematic a fast-mode operating
+   point with a gain of 7e-5 at tt. Without KLU the same deck gives 7.55, and the extracted core
+   converged either way. ``core_offset`` now selects Sparse 1.3 itself (``.option sparse``), so
+   its figures do not depend on the configuration's solver.
+
+Slow-mode conversions crawl at ss_cold (open)
+   With the resized core, ``function`` and ``dc_slow`` at ss_cold ran past their 60-minute
+   time-out in a full ``.ci/run`` on a clean clone (commit 7738671). A shortened ``dc_slow``
+   (45 slow cycles instead of 136) took 363 s of CPU at tt and 645 s at ss_cold on the
+   schematic, 466 s at tt and more than 840 s at ss_cold with the extracted core. The number of
+   timepoints at tt is the same as with the second cut (about 45,000), so each point costs more
+   Newton iterations. The cause is not found. A likely suspect is the little headroom of the
+   slow-mode folding stacks at 1.62 V while the coarse search drives the outputs to about
+   1.2 V. The time-out is now 150 minutes, which keeps the rows judged, but CI takes far longer
+   than its budget (``ci_time`` in ``signoff/pending``).
+
+Auxiliary-phase fault moved to a block bench
+   The fault of the coarse DAC was aimed at ``linearity_fast``, which reruns ``dc_fast`` at three
+   corners (about 12 minutes with the extracted core). It now fails the ``cdac_aux_step`` row of
+   the ``cdac_transfer`` bench, which measures the step between the residues of CDAC B and A
+   directly (31.25 mV at tt) in about 4 minutes.
+
 Core layout
 -----------
 
@@ -229,11 +260,16 @@ Unequal neighbours of the fold nodes
    spines alike.
 
 Hold wiring unequal between P and N
-   The upper hold capacitors left into a channel of their own, which added a track and put 252 to
-   257 fF on them against 233 fF on the lower ones. All four now leave downwards into the same
-   channel, mirrored.
+   The first drawing still had MIM hold capacitors in a 4 x 4 array. The upper ones left into a
+   channel of their own, which added a track and put 252 to 257 fF on them against 233 fF on
+   the lower ones, and leaving downwards instead put the AP and BN wires in one column gap with
+   3.3 fF between them. A grounded fourth-metal strip between the lanes fixed the coupling.
+   The resized core has no MIM units, so the array went.
 
-Cross-path coupling in the capacitor array
-   Leaving downwards, the AP and BN hold wires shared a column gap at 0.3 um spacing and coupled
-   by 3.3 fF. The capacitor pitch grew from 9 to 10 um and a grounded fourth-metal strip runs
-   between the two lanes, which leaves 1.15 fF.
+Hold nodes loaded by their shields
+   In that first drawing each hold node carried about 200 fF of wiring, twice the MIM unit,
+   mostly to the ground shields beside its long spine. Without the capacitors the follower gates
+   (about 0.45 pF) are the whole hold capacitance, and 200 fF would have added about 60 ns to a
+   146 ns time constant at ss_cold. The hold switches moved into the rail band, so each hold node
+   is one local track in one channel with an empty track on each side before its shields. It
+   now carries 61 to 68 fF.

@@ -218,8 +218,8 @@ def _track(cell, span, centre):
     return rect(cell, "met2", span[0], centre - TRACK_WIDTH / 2, span[1], centre + TRACK_WIDTH / 2)
 
 
-def _strip(cell, centre, y, w, track):
-    """Contacts down one source/drain strip, and its met1 column down to its track."""
+def _strip_contacts(cell, centre, y, w):
+    """licon, li and mcon down one source/drain strip; returns the mcon bottoms."""
     licons = db.DBox(centre - 0.085, y + 0.06, centre + 0.085, y + w - 0.06)
     rows = cut_positions(licons.bottom, licons.top, 0.17, 0.17)
     li = db.DBox(licons.left, rows[0] - 0.08, licons.right, rows[-1] + 0.17 + 0.08)
@@ -229,6 +229,12 @@ def _strip(cell, centre, y, w, track):
     mcons = cut_positions(li.bottom, min(li.top, y + w - 0.12), 0.17, 0.19)
     for bottom in mcons:
         rect(cell, "mcon", li.left, bottom, li.right, bottom + 0.17)
+    return mcons
+
+
+def _strip(cell, centre, y, w, track):
+    """Contacts down one source/drain strip, and its met1 column down to its track."""
+    mcons = _strip_contacts(cell, centre, y, w)
     rect(cell, "via", centre - 0.075, track - 0.075, centre + 0.075, track + 0.075)
     return rect(cell, "met1", centre - COLUMN_HALF, track - TRACK_WIDTH / 2, centre + COLUMN_HALF, mcons[-1] + 0.17 + 0.06)
 
@@ -414,14 +420,7 @@ def _island(cell, x, y, island, direction):
 
 
 def _island_strip(cell, centre, y, w, net, direction):
-    licons = db.DBox(centre - 0.085, y + 0.06, centre + 0.085, y + w - 0.06)
-    rows = cut_positions(licons.bottom, licons.top, 0.17, 0.17)
-    li = db.DBox(licons.left, rows[0] - 0.08, licons.right, rows[-1] + 0.17 + 0.08)
-    cuts(cell, "licon", licons, 0.17, 0.17)
-    rect(cell, "li", li.left, li.bottom, li.right, li.top)
-    mcons = cut_positions(li.bottom, min(li.top, y + w - 0.12), 0.17, 0.19)
-    for bottom in mcons:
-        rect(cell, "mcon", li.left, bottom, li.right, bottom + 0.17)
+    mcons = _strip_contacts(cell, centre, y, w)
     bottom, top = mcons[0] - 0.06, mcons[-1] + 0.17 + 0.06
     # a short column grows away from the gate heads until it holds a via
     if top - bottom < 0.5:

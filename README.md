@@ -6,7 +6,7 @@ A 10-bit differential two-step SAR ADC on SKY130 for a multiplexed sensor channe
 
 The converter uses the dual-residue technique. A 6-bit coarse SAR samples the input onto two
 capacitor DACs, A and B, and leaves two residues one coarse step apart. Two matched open-loop
-amplifiers multiply both by about 7 and hold them, and source followers turn the held voltages
+amplifiers multiply both by about 7.5 and hold them, and source followers turn the held voltages
 into the four reference rails of a 6-bit fine SAR. The fine SAR searches for the point where
 the interpolation of the two residues crosses zero, so the amplifier gain cancels and only the
 offset difference between the two paths reaches the code.
@@ -22,32 +22,52 @@ offset difference between the two paths reaches the code.
 
 ## Results
 
-All figures below come from the sign-off run that CI makes (`signoff run signoff/adc.toml`,
-figures in `build/signoff/adc/spec/values.csv`). They are simulated on the schematic netlists with
-the kit's device models, junction areas and estimated wire loads; nothing here is from an
-extracted layout or from a model. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C) and
-ff_hot (1.98 V, 85 C).
+The figures below come from one run of `.ci/run` on a clean clone of commit 7738671
+(`signoff run signoff/core.toml` and `signoff/adc.toml`, figures in
+`build/signoff/*/spec/values.csv` and in each run's log). The converter benches simulate the
+schematics of the coarse DACs, comparators, fine DAC and bias with the kit's device models,
+junction areas and estimated wire loads of the top-level routes, and the core as extracted from
+its layout (capacitance only). Nothing here comes from a model. The corners are tt (1.8 V,
+27 C), ss_cold (1.62 V, -20 C) and ff_hot (1.98 V, 85 C).
 
-| row | figure | limit | tt | ss_cold | ff_hot | status |
-| --- | --- | --- | --- | --- | --- | --- |
-| function_typical | code error, both speeds | at most 4 LSB | 0 | | | met |
-| function_corners | code error, both speeds | at most 4 LSB | 0 | 0 | 1 | met |
-| linearity_fast | fit error of six DC inputs, fast | at most 1.5 LSB | 0.39 | 0.34 | 0.39 | met |
-| linearity_slow | fit error of six DC inputs, slow | at most 1.5 LSB | 0.39 | 0.39 | 0.39 | met |
-| core_offset | A/B offset difference, no mismatch | at most 1.0 mV | 0.000 | 0.000 | 0.000 | met on the schematic |
-| core_offset_mismatch | worst of 20 fixed-seed samples | at most 1.0 mV | 1.20 | | | open (5 of 20 above) |
-| power_fast | power at 200 kS/s | at most 100 uW | 58.4 | 50.4 | 72.3 | met (judged at tt) |
-| power_slow | power at 20 kS/s | at most 16 uW | 8.8 | 7.5 | 15.2 | met (judged at tt) |
-| power_slow_stretch | power at 20 kS/s | at most 10 uW | 8.8 | | | met (stretch) |
-| logic_reset | sequencer outputs unknown after reset, Icarus | 0 | 0 | | | met |
+| row | figure | view | limit | tt | ss_cold | ff_hot | status |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| function_typical | code error, both speeds | schematic, extracted core | at most 4 LSB | 0 | | | met |
+| function_corners | code error, both speeds | schematic, extracted core | at most 4 LSB | 0 | see below | 0 | open in that run |
+| linearity_fast | fit error of six DC inputs, fast | schematic, extracted core | at most 1.5 LSB | 0.39 | 0.39 | 0.39 | met |
+| linearity_slow | fit error of six DC inputs, slow | schematic, extracted core | at most 1.5 LSB | 0.39 | see below | 0.39 | open in that run |
+| core_offset | A/B offset difference, no mismatch | extracted | at most 1.0 mV | 0.004 | 0.003 | 0.006 | met |
+| core_offset_mismatch | worst of 20 fixed-seed samples | extracted | at most 1.0 mV | 0.655 | | | met |
+| power_fast | power at 200 kS/s | schematic, extracted core | at most 100 uW | 70.1 | | 84.9 | met (judged at tt) |
+| power_slow | power at 20 kS/s | schematic, extracted core | at most 16 uW | 10.2 | | 16.7 | met (judged at tt) |
+| power_slow_stretch | power at 20 kS/s | schematic, extracted core | at most 10 uW | 10.2 | | | missed (stretch) |
+| logic_reset | sequencer outputs unknown after reset, Icarus | RTL | 0 | 0 | | | met |
+| cdac_aux_step (own row) | step between the residues of CDAC B and A | schematic | 30.6 to 31.9 mV | 31.25 | 31.25 | 31.25 | met (`signoff sim`, added after that run) |
 
-The residue amplifiers' gain at the rails (from `core_offset`) is 6.84 fast and 7.33 slow at
-tt, 7.52 and 8.08 at ss_cold, and 5.96 and 6.38 at ff_hot, inside the 5.5 to 11 window. The
-model rows, the logic testbench and the sequencer flow rows are not built yet and stand in
-`signoff/pending`, as does the drawn core. The run therefore ends with `SIGNOFF OPEN`: all that
-fails is on the pending list, and nothing is signed off yet. Both planted faults (a sequencer
-register pair without reset, and the P-side auxiliary unit of the coarse DAC on the wrong
-phase) are caught.
+In that run the `function` and `dc_slow` benches at ss_cold were stopped by their 60-minute
+time-out, so `function_corners` and `linearity_slow` had no ss_cold figure and the run failed.
+The slow-mode conversions with the resized core take about 1.8 times as long at ss_cold as at
+tt on the schematic, and longer again with the extracted core. The time-out of both benches is
+now 150 minutes. The whole CI run then takes far more than its 30-minute budget (see
+`signoff/pending`).
+
+`signoff/core.toml` signs off the drawn core on its own: DRC in both decks, LVS, extraction,
+`core_offset` at the three corners and over the 20 samples, and the planted layout slip (the
+B- hold switch drawn on the B+ path, caught by LVS) all pass, with `SIGNOFF PASS`. The core
+measures 320.6 x 497.4 um (`ltadc_core.area_um2` = 1.594e5).
+
+![Layout of the residue-amplifier core](doc/ltadc_core.png)
+
+The residue amplifiers' gain at the rails (`core_offset`, extracted) is 7.57 fast and 8.35
+slow at tt, 9.18 and 10.20 at ss_cold, and 6.00 and 6.58 at ff_hot, inside the 5.5 to 11
+window. The power rows cover the analog blocks, references and bias current only. The
+sequencer's own power is outside them until the OpenROAD flow estimates it. The model rows,
+the logic testbench and the sequencer flow rows are not built yet and stand in
+`signoff/pending`, so the converter's configuration cannot end with `SIGNOFF PASS` yet. The
+sequencer fault (a register pair without reset) is caught by `logic_reset`. The auxiliary-phase
+fault of the coarse DAC is caught by the `cdac_aux_step` row of the `cdac_transfer` bench.
+The design notes of the core are in `doc/core.rst`, and the crossed corners and mismatch runs
+in `doc/corners.rst`.
 
 ## Set-up and use
 
@@ -61,9 +81,21 @@ make test    # unit tests of the measurement script and the netlist rules, and a
 
 `signoff` is the project's sign-off tool and is needed to run the benches. Its last line is
 the verdict, and only `SIGNOFF PASS` is signed off. `make signoff` runs the whole sign-off
-(`signoff run signoff/adc.toml`), which is what continuous integration runs after the tests
-(`.ci/run`). Rows that are not met yet are listed with their reasons in `signoff/pending`,
-which CI prints.
+(`signoff run signoff/core.toml` and `signoff run signoff/adc.toml`), which is what continuous
+integration runs after the tests (`.ci/run`, which also prints its wall and CPU time). Rows
+that are not met yet are listed with their reasons in `signoff/pending`, which CI prints.
+
+The drawn core needs KLayout's Python module (`klayout` from PyPI) besides the tools above.
+`make layout` writes `build/gds/ltadc_core.gds`, which every converter bench simulates after
+extraction, and `make layout-png` renders `doc/ltadc_core.png` from it. Runs outside CI:
+
+| target | what it runs |
+| --- | --- |
+| `make crossed` | each block's shortest testbench at seven crossed corners (`sweeps/crossed.toml`) |
+| `make mismatch` | `dc_fast` at tt over five fixed-seed mismatch samples (`sweeps/mismatch.toml`) |
+| `make layout-devices` | a test cell with one device of each kind through DRC, LVS and extraction |
+
+Their results are in `doc/corners.rst`.
 
 ## Pins
 
@@ -90,7 +122,7 @@ back to back. VALID is high for one cycle, 18 cycles after the sampling edge.
 | --- | --- |
 | 0 | top plates released at the rise (the sampling instant), input switches open at the fall |
 | 1-6 | coarse decision at each rise, DAC switching at the fall; CDAC B flips its auxiliary unit at the fall of 6 |
-| 6-11 | hold capacitors track the amplifiers from the fall of 6 to the fall of 11 |
+| 6-11 | the hold nodes (the rail followers' gates) track the amplifiers from the fall of 6 to the fall of 11 |
 | 11 | fine DAC top plates released at the rise, hold switches open at the fall |
 | 12 | coarse DACs return to tracking at the rise |
 | 12-17 | fine DAC plates switch at the rise, fine decision at the fall |
@@ -109,6 +141,9 @@ and after reset, START is ignored for 80 cycles of the clock so that the bias li
 | cells/ | one SPICE subcircuit a file; `ltadc_analog.spice` ties the blocks together |
 | rtl/ | the sequencer and its d_cosim wrapper |
 | benches/ | sign-off decks, the shared converter include and block benches in `benches/blocks/` |
+| layout/ | the klayout.db script of the core, its device functions and a GDS renderer |
 | tools/ | measurement script with its tests in `tests/` |
-| signoff/ | `adc.toml`, the locked `adc.limits.toml` and `pending` |
-| doc/ | design review and design failures |
+| signoff/ | `adc.toml` and `core.toml`, the locked `adc.limits.toml` and `core.limits.toml`, and `pending` |
+| sweeps/ | configurations of the runs outside CI (block benches, crossed corners, mismatch, offset shares) |
+| tests/ | unit tests, planted faults in `tests/faults/`, the layout test cell in `tests/cases/` |
+| doc/ | design notes of the core, corners, design review and design failures |
