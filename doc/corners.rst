@@ -408,7 +408,9 @@ on commit 6d2c65d with uncommitted changes in ``.ci/run``, ``Makefile``,
 ``benches/``, ``layout/``, ``signoff/`` and ``tests/``. The changes to ``dc_fast`` and its code
 measurements were committed as f8a3c4e during the run, so the testbench is that of f8a3c4e.
 ``cells/`` was the same in both commits and did not change during the run. The six runs took
-10 minutes side by side.
+10 minutes side by side. These cells are the second cut of the core, before it was resized for
+its offset row and drawn. ``make mismatch`` now simulates the extracted core of the current
+cut, and it has not been run again on it.
 
 .. list-table::
    :header-rows: 1
