@@ -87,6 +87,7 @@ mismatch: seq layout
 # Layout of the residue-amplifier core
 .PHONY: layout
 layout:
+	$(PYTHON) -c 'import klayout.db' 2>/dev/null || $(PYTHON) -m pip install --quiet klayout
 	$(PYTHON) layout/ltadc_core.py build/gds/ltadc_core.gds
 
 .PHONY: layout-png
