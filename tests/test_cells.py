@@ -1,9 +1,14 @@
 """Netlist rules of the hand-written cells: kit devices only, with junction geometry."""
 
+import os
 import pathlib
 import re
+import sys
 
 import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "tools"))
+import spice_statements  # noqa: E402
 
 CELLS = sorted((pathlib.Path(__file__).parent.parent / "cells").glob("*.spice"))
 MOSFET = re.compile(r"sky130_fd_pr__[np]fet_\w+")
@@ -11,17 +16,7 @@ KIT_DEVICE = re.compile(r"sky130_fd_pr__\w+")
 
 
 def statements(path):
-    """Logical lines with continuations joined and trailing `$` comments cut."""
-    lines = []
-    for raw in path.read_text().splitlines():
-        line = raw.split("$", 1)[0].rstrip()
-        if not line.strip() or line.lstrip().startswith("*"):
-            continue
-        if line.lstrip().startswith("+") and lines:
-            lines[-1] += " " + line.lstrip()[1:]
-        else:
-            lines.append(line.strip())
-    return lines
+    return spice_statements.statements(path.read_text())
 
 
 def parameter_names(line):

@@ -8,6 +8,9 @@ import subprocess
 import sys
 from collections import defaultdict
 
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "..", "tools"))
+from spice_statements import statements  # noqa: E402
+
 # threshold mismatch, mV um (sw_mm_vth0_* in the kit's models_global.spice)
 A_VT = {
     "sky130_fd_pr__nfet_01v8": 3.356,
@@ -31,19 +34,6 @@ GROUPS = [
     ("follower", r"\.xmf\d*$"),
     ("follower_source", r"\.xms$"),
 ]
-
-
-def statements(text):
-    lines = []
-    for raw in text.splitlines():
-        line = raw.split("$", 1)[0].rstrip()
-        if not line.strip() or line.lstrip().startswith("*"):
-            continue
-        if line.lstrip().startswith("+") and lines:
-            lines[-1] += " " + line.lstrip()[1:]
-        else:
-            lines.append(line.strip())
-    return lines
 
 
 def read_subckts(text):
