@@ -14,8 +14,10 @@ DC linearity of the whole converter in slow mode: six inputs against their best-
 .model ltadc_seq_model d_cosim(simulation="$ROOT/build/seq/ltadc_seq.so" delay=500p)
 .include $ROOT/benches/ltadc_dut.inc
 
-Vclk_fast clk_fast 0 pulse(0 {vdd} {tf-1n} 2n 2n {tf/2-2n} {tf})
-Vclk_slow clk_slow 0 pulse(0 {vdd} {ts-1n} 2n 2n {ts/2-2n} {ts})
+* Each clock runs only while it is selected (fast rises 1 to 75, slow rises from 8 on): a
+* clock left running unselected puts its edges into the time steps as breakpoints.
+Vclk_fast clk_fast 0 pulse(0 {vdd} {tf-1n} 2n 2n {tf/2-2n} {tf} 75)
+Vclk_slow clk_slow 0 pulse(0 {vdd} {8*ts-1n} 2n 2n {ts/2-2n} {ts})
 Vsel sel 0 pwl(0 0 {t_slow} 0 {t_slow+1n} 1)
 Bclk clk_src 0 V = v(clk_fast) * (1 - v(sel)) + v(clk_slow) * v(sel)
 Vrstn rstn_src 0 pwl(0 0 {4.5*tf} 0 {4.5*tf+2n} {vdd})
@@ -33,6 +35,12 @@ Bvinn vinn_src 0 V = {vcm} - v(vin)/2
 .csparam tmax={ts/20}
 .csparam vrefp={vrefp} vrefn={vrefn} t_end={t_end}
 .csparam v1={v1} v2={v2} v3={v3} v4={v4} v5={v5} v6={v6}
+
+* Newton tolerance of currents. At 1.62 V the default of 1 pA cost each time point about 2.6
+* times the iterations that the same deck needs at 1.8 V, and the extra iterations went with
+* the coarse DACs. 10 pA removes them; this bench's codes are the same with either at every
+* corner (see the design failures). dc_fast, which gains little from it, keeps the default.
+.option abstol=1e-11
 
 .control
 set num_threads=1

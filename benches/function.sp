@@ -17,10 +17,13 @@ Function of the whole converter: fast, over-range, slow after a speed change, fa
 .include $ROOT/benches/ltadc_dut.inc
 
 * clock: 2 ns edges centred on k*tf and m*ts, switched while both clocks are low
-Vclk_fast clk_fast 0 pulse(0 {vdd} {tf-1n} 2n 2n {tf/2-2n} {tf})
-Vclk_slow clk_slow 0 pulse(0 {vdd} {ts-1n} 2n 2n {ts/2-2n} {ts})
+* Each clock runs only while it is selected (fast rises 1 to 155 and from 1366 on, slow rises
+* 16 to 136): a clock left running unselected puts its edges into the time steps as breakpoints.
+Vclk_fast clk_fast 0 pulse(0 {vdd} {tf-1n} 2n 2n {tf/2-2n} {tf} 155)
+Vclk_fast2 clk_fast2 0 pulse(0 {vdd} {1366*tf-1n} 2n 2n {tf/2-2n} {tf})
+Vclk_slow clk_slow 0 pulse(0 {vdd} {16*ts-1n} 2n 2n {ts/2-2n} {ts} 121)
 Vsel sel 0 pwl(0 0 {t_slow} 0 {t_slow+1n} 1 {t_fast} 1 {t_fast+1n} 0)
-Bclk clk_src 0 V = v(clk_fast) * (1 - v(sel)) + v(clk_slow) * v(sel)
+Bclk clk_src 0 V = (v(clk_fast) + v(clk_fast2)) * (1 - v(sel)) + v(clk_slow) * v(sel)
 
 Vrstn rstn_src 0 pwl(0 0 {4.5*tf} 0 {4.5*tf+2n} {vdd})
 Vspeed speed_src 0 pwl(0 {vdd} {t_slow} {vdd} {t_slow+2n} 0 {t_fast} 0 {t_fast+2n} {vdd})
@@ -40,6 +43,12 @@ Bvinn vinn_src 0 V = {vcm} - v(vin)/2
 .csparam tmax={ts/20}
 .csparam tf={tf} ts={ts} vdd={vdd} vrefp={vrefp} vrefn={vrefn} vcm={vcm} ibias={ibias}
 .csparam v1={v1} v2={v2} v3={v3} v4={v4} v5={v5} v6={v6} t_end={t_end}
+
+* Newton tolerance of currents. At 1.62 V the default of 1 pA cost each time point about 2.6
+* times the iterations that the same deck needs at 1.8 V, and the extra iterations went with
+* the coarse DACs. 10 pA removes them; this bench's codes are the same with either at every
+* corner (see the design failures). dc_fast, which gains little from it, keeps the default.
+.option abstol=1e-11
 
 .control
 set num_threads=1

@@ -10,8 +10,9 @@ converter's fast DC test over five mismatch samples with ``make mismatch``. Both
 and judge nothing that the specification signs off.
 
 Every figure on this page was simulated on the schematic netlists in ``cells/`` with the kit's
-device models and junction areas. None comes from an extracted layout or from the
-real-number model.
+device models and junction areas, except the run of ``make mismatch`` on the final core, which
+simulates the extracted layout of the core with the other cells as schematics. None comes
+from the real-number model.
 
 Crossed corners
 ---------------
@@ -400,7 +401,96 @@ DC test. Inputs 3 and 4 sit 1 mV (0.51 LSB) below the coarse transition at code 
 the one at code 640, so a coarse transition that moves by more than half an LSB against the
 fine codes flips one of them.
 
-One run of ``make mismatch`` made these figures: ``signoff sim sweeps/mismatch.toml dc_fast
+Final core, extracted
+~~~~~~~~~~~~~~~~~~~~~
+
+One run of ``make mismatch`` on commit 940d592 with no uncommitted changes made these figures:
+``signoff sim sweeps/mismatch.toml dc_fast -j 6 -D worker=main``, configuration
+``mismatch-main``. It simulates the extracted layout of the final core (``build/gds`` from
+``make layout``) with the other cells as schematics; the ``netlist`` column of the sweep's
+table reads ``schematic`` for every row, although the run's netlists hold the core as
+extracted by Magic. The six runs took 10 minutes side by side.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Code 1
+     - Code 2
+     - Code 3
+     - Code 4
+     - Code 5
+     - Code 6
+     - Fit error (LSB)
+   * - ideal converter
+     - 25
+     - 301
+     - 511
+     - 640
+     - 838
+     - 998
+     -
+   * - tt, no mismatch
+     - 25
+     - 300
+     - 511
+     - 640
+     - 838
+     - 998
+     - 0.388
+   * - sample 1
+     - 25
+     - 301
+     - 511
+     - 640
+     - 838
+     - 998
+     - 0.345
+   * - sample 2
+     - 25
+     - 301
+     - 511
+     - 640
+     - 838
+     - 998
+     - 0.345
+   * - sample 3
+     - 25
+     - 300
+     - 511
+     - 640
+     - 837
+     - 998
+     - 0.467
+   * - sample 4
+     - 27
+     - 302
+     - 513
+     - 642
+     - 839
+     - 999
+     - 0.410
+   * - sample 5
+     - 25
+     - 301
+     - 511
+     - 640
+     - 838
+     - 998
+     - 0.345
+
+Every sample meets the fast linearity limit of 1.5 LSB, and the worst fit error is 0.467 LSB
+(sample 3). Samples 1, 2 and 5 move only input 2, by one code, onto the ideal code 301.
+Sample 3 moves only input 5, down by one code. Sample 4 moves inputs 1 to 4 by two codes and
+inputs 5 and 6 by one, which is mostly an offset of the whole converter with a small change
+of gain, and the line absorbs it (0.410 LSB). Inputs 3 and 4, beside the coarse
+transitions, move with their neighbours in every sample. As with the second cut below, six
+inputs show how far mismatch moves the codes but do not bound the DNL.
+
+Second cut, schematic
+~~~~~~~~~~~~~~~~~~~~~
+
+An earlier run of ``make mismatch`` made these figures: ``signoff sim sweeps/mismatch.toml dc_fast
 -j 6 -D worker=crossed``, configuration ``mismatch-crossed``, on the schematics. It started
 on commit 6d2c65d with uncommitted changes in ``.ci/run``, ``Makefile``,
 ``benches/core_offset.sp``, ``benches/dc_fast.sp``, ``benches/dc_slow.sp``,
@@ -409,8 +499,8 @@ on commit 6d2c65d with uncommitted changes in ``.ci/run``, ``Makefile``,
 measurements were committed as f8a3c4e during the run, so the testbench is that of f8a3c4e.
 ``cells/`` was the same in both commits and did not change during the run. The six runs took
 10 minutes side by side. These cells are the second cut of the core, before it was resized for
-its offset row and drawn. ``make mismatch`` now simulates the extracted core of the current
-cut, and it has not been run again on it.
+its offset row and drawn. The run above replaces it for the final
+core.
 
 .. list-table::
    :header-rows: 1

@@ -205,16 +205,36 @@ False operating point with KLU on the core schematic
    converged either way. ``core_offset`` now selects Sparse 1.3 itself (``.option sparse``), so
    its figures do not depend on the configuration's solver.
 
-Slow-mode conversions crawl at ss_cold (open)
+Slow-mode conversions crawled at ss_cold
    With the resized core, ``function`` and ``dc_slow`` at ss_cold ran past their 60-minute
-   time-out in a full ``.ci/run`` on a clean clone (commit 7738671). A shortened ``dc_slow``
-   (45 slow cycles instead of 136) took 363 s of CPU at tt and 645 s at ss_cold on the
-   schematic, 466 s at tt and more than 840 s at ss_cold with the extracted core. The number of
-   timepoints at tt is the same as with the second cut (about 45,000), so each point costs more
-   Newton iterations. The cause is not found. A likely suspect is the little headroom of the
-   slow-mode folding stacks at 1.62 V while the coarse search drives the outputs to about
-   1.2 V. The time-out is now 150 minutes, which keeps the rows judged, but CI takes far longer
-   than its budget (``ci_time`` in ``signoff/pending``).
+   time-out in a full ``.ci/run`` on a clean clone (commit 7738671), and the next full run
+   (commit 940d592, time-outs raised to 150 minutes) passed after 64 minutes.
+   Two causes were found in runs of the ``dc_slow`` deck cut to its first 40.2 slow cycles
+   (one conversion), with the extracted core, run by hand from the deck that
+   ``signoff sim`` wrote:
+
+   * The fast clock kept running while the slow one was selected, and its edges are
+     breakpoints, so every quiet stretch of a slow cycle was cut into steps of a few
+     nanoseconds: 13,700 time points at tt, about 280 in each slow cycle even when the
+     converter was idle. Each clock source now runs only while it is selected (a pulse count,
+     or a later start), which left 6,287 points and 216 s of CPU instead of 374 s. Full
+     ``function`` and ``dc_slow`` runs at tt gave the same six codes and the same power
+     figures (70.118 and 10.184 uW) with and without the change.
+   * At 1.62 V each time point took about 2.6 times the Newton iterations that it takes at
+     1.8 V, at any process (8.8 per point at ss_cold and 9.3 at tt with 1.62 V, against 3.3
+     at tt and 3.4 at ss with 1.8 V, over the first 10 us). Fewer time points did not help:
+     the cut deck at ss_cold took 124,827 iterations with the clock change and 127,708
+     without. The iterations go with the coarse DACs (a run without both DACs took 2.7 per
+     point), and they vanish when the current tolerance ``abstol`` is 10 pA instead of 1 pA
+     (3,410 iterations against 11,722), so some current of a picoampere in the DACs converges
+     slowly at 1.62 V. The device was not found. ``function`` and ``dc_slow`` now set
+     ``abstol=1e-11``. With the extracted core they gave the same codes with it as without it
+     at tt and ff_hot, and the same power figures at tt. ``dc_fast`` gained little from it (1032
+     against 1297 s at ss_cold, 1165 against 1221 s at ff_hot, fifteen runs on eight cores)
+     and keeps the default: with 10 pA its second input at tt read 301 instead of 300 (the
+     input lies 0.06 LSB above the ideal transition between those codes, and the fit error
+     went from 0.388 to 0.345 LSB). How far the tolerance moves a conversion was not
+     measured.
 
 Auxiliary-phase fault moved to a block bench
    The fault of the coarse DAC was aimed at ``linearity_fast``, which reruns ``dc_fast`` at three
