@@ -47,21 +47,26 @@ CLBN rbn 0 0.4p
 .control
 set num_threads=1
 
-* Every measure has its own name, so a crossing or a held value that is not found stops the
-* run instead of leaving an earlier value behind.
+* Every measure has its own name, so a value that is not found stops the run instead of
+* leaving an earlier value behind.
+
+* The DC offset is where the line through the outputs at -4 and +4 mV crosses zero, as for
+* the held rails. Every point of a sweep of the extracted core needs gmin stepping, and on
+* six runs (three corners, three samples) this two-point line moved no offset by more than
+* 0.4 uV from the zero crossing of a 1 mV sweep, in about a third of the time.
 
 * fast, DC
-dc VDIF -8m 8m 1m
+dc VDIF -4m 4m 8m
 let ya = v(rap)-v(ran)
 let yb = v(rbp)-v(rbn)
-meas dc zero_a find v(vd) when ya=0
-meas dc zero_b find v(vd) when yb=0
 meas dc ya_hi find ya at=4m
 meas dc ya_lo find ya at=-4m
 meas dc yb_hi find yb at=4m
 meas dc yb_lo find yb at=-4m
 let gain_a = (ya_hi-ya_lo)/8m
 let gain_b = (yb_hi-yb_lo)/8m
+let zero_a = -4m-ya_lo*8m/(ya_hi-ya_lo)
+let zero_b = -4m-yb_lo*8m/(yb_hi-yb_lo)
 let offset_a_mv = 1e3*zero_a
 let offset_b_mv = 1e3*zero_b
 let diff_fast = abs(offset_a_mv-offset_b_mv)
@@ -87,17 +92,17 @@ let held_diff = abs(held_a_mv-held_b_mv)
 * slow, DC
 alter VSPD dc=0
 alter VDIF dc=0
-dc VDIF -8m 8m 1m
+dc VDIF -4m 4m 8m
 let ya = v(rap)-v(ran)
 let yb = v(rbp)-v(rbn)
-meas dc zero_a_slow find v(vd) when ya=0
-meas dc zero_b_slow find v(vd) when yb=0
 meas dc ya_hi_slow find ya at=4m
 meas dc ya_lo_slow find ya at=-4m
 meas dc yb_hi_slow find yb at=4m
 meas dc yb_lo_slow find yb at=-4m
 let gain_a_slow = (ya_hi_slow-ya_lo_slow)/8m
 let gain_b_slow = (yb_hi_slow-yb_lo_slow)/8m
+let zero_a_slow = -4m-ya_lo_slow*8m/(ya_hi_slow-ya_lo_slow)
+let zero_b_slow = -4m-yb_lo_slow*8m/(yb_hi_slow-yb_lo_slow)
 let offset_a_slow_mv = 1e3*zero_a_slow
 let offset_b_slow_mv = 1e3*zero_b_slow
 let diff_slow = abs(offset_a_slow_mv-offset_b_slow_mv)

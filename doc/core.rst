@@ -103,7 +103,10 @@ Mismatch run
 difference and the held-rail difference, each in fast and in slow mode. The held-rail
 difference is measured like this. Two transients with the inputs 4 mV apart open the hold
 switches, the held rails are read 1.5 clock cycles later, and the offset is where the line
-through both held differences crosses zero.
+through both held differences crosses zero. The DC offsets are now found the same way, from
+the outputs at -4 and +4 mV, instead of from the zero crossing of a sweep in 1 mV steps, which
+took three times as long on the extracted core. The figures below were made with the sweep; on
+six extracted runs the two methods differ by at most 0.4 uV (see the design failures).
 
 =======================================  =========  =========
 figure (20 samples, tt)                  first cut  new core

@@ -198,6 +198,13 @@ Offset bench took minutes a sample on the extracted core
    there (next entry). The sweeps now step 1 mV instead of 0.2 mV, and ``abstol`` is 1 pA
    instead of 0.01 pA. On the slowest sample this cut the run from 293 s to 80 s of CPU, and
    the offsets agreed to within 0.01 uV (scratch runs of that sample's deck, extracted, tt).
+   The 46 runs of the bench in a CI run (both configurations) still took roughly a third of
+   its 186 CPU minutes (estimated from their wall times and the load), and one sample spent
+   40 of its 54 s of CPU in the two DC sweeps. Each speed's DC offset is now the zero of
+   the line through the outputs at -4 and +4 mV, two points instead of 17, as the held
+   offset already was. On tt, ss_cold, ff_hot and samples 1, 3 and 7 (decks of CI run of
+   commit f3cd668, run by hand) no offset moved by more than 0.4 uV, no worst figure by
+   more than 0.2 uV, and a run took 15 to 17 s of CPU (sample 3: 17 s instead of 54 s).
 
 False operating point with KLU on the core schematic
    A configuration with KLU and the bias schematic gave the core schematic a fast-mode operating
