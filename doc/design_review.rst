@@ -96,9 +96,13 @@ bench or run that covers the row today, or says plainly that it is not covered y
      - medium
      - Faults aim at short benches (the auxiliary-phase fault at the ``cdac_aux_step`` row of
        ``cdac_transfer``, the layout fault at ``lvs``), the slow-mode benches take their largest
-       timestep from the slow clock, and ``.ci/run`` prints its wall and CPU time.
-     - The times that ``.ci/run`` prints. Not met: with the resized core the slow-mode benches
-       at ss_cold take over an hour each, so CI runs far over its budget.
+       timestep from the slow clock and run each clock only while it is selected, the
+       slow-mode benches set a 10 pA current tolerance, the core's DC offsets come from two
+       points, the converter's nine transistor runs each get a job slot, and ``.ci/run``
+       prints its wall and CPU time.
+     - The times that ``.ci/run`` prints: 22 min 21 s of wall time and 140 min 34 s of CPU on
+       8 cores (clean clone of commit b067534). The model's own transistor run is not built
+       yet and will add to it.
    * - R11
      - The DNL roll-up added per-sample constants (A/B offset difference, compression) in
        quadrature, though they repeat at every coarse transition of a sample.

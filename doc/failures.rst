@@ -236,12 +236,18 @@ Slow-mode conversions crawled at ss_cold
      (3,410 iterations against 11,722), so some current of a picoampere in the DACs converges
      slowly at 1.62 V. The device was not found. ``function`` and ``dc_slow`` now set
      ``abstol=1e-11``. With the extracted core they gave the same codes with it as without it
-     at tt and ff_hot, and the same power figures at tt. ``dc_fast`` gained little from it (1032
+     at all three corners, and power figures within 0.001 uW (at ss_cold ``function`` took
+     more than 56 CPU minutes without it). ``dc_fast`` gained little from it (1032
      against 1297 s at ss_cold, 1165 against 1221 s at ff_hot, fifteen runs on eight cores)
      and keeps the default: with 10 pA its second input at tt read 301 instead of 300 (the
      input lies 0.06 LSB above the ideal transition between those codes, and the fit error
      went from 0.388 to 0.345 LSB). How far the tolerance moves a conversion was not
      measured.
+
+   With both changes, the two-point offsets of ``core_offset`` (entry above) and a job slot for
+   each of the nine converter runs, ``.ci/run`` on a clean clone of commit b067534 took
+   22 min 21 s of wall time and 140 min 34 s of CPU on 8 cores, against 33 min 35 s and
+   186 min 23 s for commit f3cd668 before the last two changes.
 
 Auxiliary-phase fault moved to a block bench
    The fault of the coarse DAC was aimed at ``linearity_fast``, which reruns ``dc_fast`` at three

@@ -22,8 +22,8 @@ offset difference between the two paths reaches the code.
 
 ## Results
 
-The figures below come from one run of `.ci/run` on a clean clone of commit 7738671
-(`signoff run signoff/core.toml` and `signoff/adc.toml`, figures in
+The figures below come from one run of `.ci/run` on a clean clone of commit b067534 with an
+empty HOME (`signoff run signoff/core.toml` and `signoff/adc.toml`, figures in
 `build/signoff/*/spec/values.csv` and in each run's log). The converter benches simulate the
 schematics of the coarse DACs, comparators, fine DAC and bias with the kit's device models,
 junction areas and estimated wire loads of the top-level routes, and the core as extracted from
@@ -33,23 +33,21 @@ its layout (capacitance only). Nothing here comes from a model. The corners are 
 | row | figure | view | limit | tt | ss_cold | ff_hot | status |
 | --- | --- | --- | --- | --- | --- | --- | --- |
 | function_typical | code error, both speeds | schematic, extracted core | at most 4 LSB | 0 | | | met |
-| function_corners | code error, both speeds | schematic, extracted core | at most 4 LSB | 0 | see below | 0 | open in that run |
+| function_corners | code error, both speeds | schematic, extracted core | at most 4 LSB | 0 | 0 | 0 | met |
 | linearity_fast | fit error of six DC inputs, fast | schematic, extracted core | at most 1.5 LSB | 0.39 | 0.39 | 0.39 | met |
-| linearity_slow | fit error of six DC inputs, slow | schematic, extracted core | at most 1.5 LSB | 0.39 | see below | 0.39 | open in that run |
+| linearity_slow | fit error of six DC inputs, slow | schematic, extracted core | at most 1.5 LSB | 0.39 | 0.39 | 0.39 | met |
 | core_offset | A/B offset difference, no mismatch | extracted | at most 1.0 mV | 0.004 | 0.003 | 0.006 | met |
 | core_offset_mismatch | worst of 20 fixed-seed samples | extracted | at most 1.0 mV | 0.655 | | | met |
-| power_fast | power at 200 kS/s | schematic, extracted core | at most 100 uW | 70.1 | | 84.9 | met (judged at tt) |
-| power_slow | power at 20 kS/s | schematic, extracted core | at most 16 uW | 10.2 | | 16.7 | met (judged at tt) |
+| power_fast | power at 200 kS/s | schematic, extracted core | at most 100 uW | 70.1 | 60.3 | 84.9 | met (judged at tt) |
+| power_slow | power at 20 kS/s | schematic, extracted core | at most 16 uW | 10.2 | 8.7 | 16.7 | met (judged at tt) |
 | power_slow_stretch | power at 20 kS/s | schematic, extracted core | at most 10 uW | 10.2 | | | missed (stretch) |
 | logic_reset | sequencer outputs unknown after reset, Icarus | RTL | 0 | 0 | | | met |
-| cdac_aux_step (own row) | step between the residues of CDAC B and A | schematic | 30.6 to 31.9 mV | 31.25 | 31.25 | 31.25 | met (`signoff sim`, added after that run) |
+| cdac_aux_step (own row) | step between the residues of CDAC B and A | schematic | 30.6 to 31.9 mV | 31.25 | 31.25 | 31.25 | met |
 
-In that run the `function` and `dc_slow` benches at ss_cold were stopped by their 60-minute
-time-out, so `function_corners` and `linearity_slow` had no ss_cold figure and the run failed.
-The slow-mode conversions with the resized core take about 1.8 times as long at ss_cold as at
-tt on the schematic, and longer again with the extracted core. The time-out of both benches is
-now 150 minutes. The whole CI run then takes far more than its 30-minute budget (see
-`signoff/pending`).
+That run took 22 min 21 s of wall time and 140 min 34 s of CPU on 8 cores, inside the budget
+of 30 minutes and 180 CPU minutes. A scratch converter simulation outside CI ran beside it for
+its first 14 minutes. The power figures at ss_cold and ff_hot are printed by the `function`
+bench and judged only at tt. Both configurations ran their planted faults and caught them.
 
 `signoff/core.toml` signs off the drawn core on its own: DRC in both decks, LVS, extraction,
 `core_offset` at the three corners and over the 20 samples, and the planted layout slip (the
