@@ -247,7 +247,9 @@ Slow-mode conversions crawled at ss_cold
    With both changes, the two-point offsets of ``core_offset`` (entry above) and a job slot for
    each of the nine converter runs, ``.ci/run`` on a clean clone of commit b067534 took
    22 min 21 s of wall time and 140 min 34 s of CPU on 8 cores, against 33 min 35 s and
-   186 min 23 s for commit f3cd668 before the last two changes.
+   186 min 23 s for commit f3cd668 before the last two changes. Two scratch converter
+   simulations outside CI ran beside the run of f3cd668 and one beside that of b067534 for
+   part of their time, which lengthens the wall times but hardly the CPU times.
 
 Auxiliary-phase fault moved to a block bench
    The fault of the coarse DAC was aimed at ``linearity_fast``, which reruns ``dc_fast`` at three
