@@ -234,7 +234,12 @@ Slow-mode conversions crawled at ss_cold
      without. The iterations go with the coarse DACs (a run without both DACs took 2.7 per
      point), and they vanish when the current tolerance ``abstol`` is 10 pA instead of 1 pA
      (3,410 iterations against 11,722), so some current of a picoampere in the DACs converges
-     slowly at 1.62 V. The device was not found. ``function`` and ``dc_slow`` now set
+     slowly at 1.62 V. It is the node between the select and the enable PMOS of each plate
+     driver, which floats while the enables are off and leaks up to about 1.59 V, above
+     VREFP: in a scratch copy that tied each such node to VREFP through 100 Mohm, the same
+     10 us took 3,510 iterations (the NMOS twin of the node, tied to VREFN, 6,039). The node
+     is part of the design and its charge goes into VREFP when the enable turns on, so the
+     tie was only a probe. ``function`` and ``dc_slow`` now set
      ``abstol=1e-11``. With the extracted core they gave the same codes with it as without it
      at all three corners, and power figures within 0.001 uW (at ss_cold ``function`` took
      more than 56 CPU minutes without it). ``dc_fast`` gained little from it (1032
