@@ -101,8 +101,9 @@ bench or run that covers the row today, or says plainly that it is not covered y
        points, the converter's nine transistor runs each get a job slot, and ``.ci/run``
        prints its wall and CPU time.
      - The times that ``.ci/run`` prints: 22 min 21 s of wall time and 140 min 34 s of CPU on
-       8 cores (clean clone of commit b067534). The model's own transistor run is not built
-       yet and will add to it.
+       8 cores (clean clone of commit b067534), and 72 min 39 s and 135 min 30 s pinned to two
+       cores (commit 05800ee). The model's own transistor run is not built yet and will add
+       to it.
    * - R11
      - The DNL roll-up added per-sample constants (A/B offset difference, compression) in
        quadrature, though they repeat at every coarse transition of a sample.

@@ -46,7 +46,9 @@ its layout (capacitance only). Nothing here comes from a model. The corners are 
 
 That run took 22 min 21 s of wall time and 140 min 34 s of CPU on 8 cores, inside the budget
 of 30 minutes and 180 CPU minutes. A scratch converter simulation outside CI ran beside it for
-its first 14 minutes. The power figures at ss_cold and ff_hot are printed by the `function`
+its first 14 minutes. The same script on a clean clone of commit 05800ee, pinned to two cores
+with `taskset -c 0,1`, passed in 72 min 39 s of wall time and 135 min 30 s of CPU, inside
+CI's 120-minute limit. The power figures at ss_cold and ff_hot are printed by the `function`
 bench and judged only at tt. Both configurations ran their planted faults and caught them.
 
 `signoff/core.toml` signs off the drawn core on its own: DRC in both decks, LVS, extraction,
