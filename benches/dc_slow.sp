@@ -36,13 +36,7 @@ Bvinn vinn_src 0 V = {vcm} - v(vin)/2
 .csparam vrefp={vrefp} vrefn={vrefn} t_end={t_end}
 .csparam v1={v1} v2={v2} v3={v3} v4={v4} v5={v5} v6={v6}
 
-* Newton tolerance of currents. At 1.62 V the default of 1 pA cost each time point about 2.6
-* times the iterations that the same deck needs at 1.8 V. They went with the floating node
-* between the two series PMOS of each plate driver of the coarse DACs, which leaks towards VDD
-* while the enables are off. 10 pA removes them; this bench's codes are the same with either
-* at every corner (see the design failures). dc_fast, which gains little from it, keeps the
-* default.
-.option abstol=1e-11
+.include $ROOT/benches/ltadc_slow_tol.inc
 
 .control
 set num_threads=1
