@@ -22,7 +22,7 @@ offset difference between the two paths reaches the code.
 
 ## Results
 
-The figures below come from one run of `.ci/run` on a clean clone of commit b067534 with an
+The figures below come from one run of `.ci/run` on a clean clone of commit 95fee5d with an
 empty HOME (`signoff run signoff/core.toml` and `signoff/adc.toml`, figures in
 `build/signoff/*/spec/values.csv` and in each run's log). The converter benches simulate the
 schematics of the coarse DACs, comparators, fine DAC and bias with the kit's device models,
@@ -44,11 +44,13 @@ its layout (capacitance only). Nothing here comes from a model. The corners are 
 | logic_reset | sequencer outputs unknown after reset, Icarus | RTL | 0 | 0 | | | met |
 | cdac_aux_step (own row) | step between the residues of CDAC B and A | schematic | 30.6 to 31.9 mV | 31.25 | 31.25 | 31.25 | met |
 
-That run took 22 min 21 s of wall time and 140 min 34 s of CPU on 8 cores, inside the budget
-of 30 minutes and 180 CPU minutes. A scratch converter simulation outside CI ran beside it for
-its first 14 minutes. The same script on a clean clone of commit 05800ee, pinned to two cores
-with `taskset -c 0,1`, passed in 72 min 39 s of wall time and 135 min 30 s of CPU, inside
-CI's 120-minute limit. The power figures at ss_cold and ff_hot are printed by the `function`
+That run took 20 min 4 s of wall time and 133 min 53 s of CPU on 8 cores, inside the budget
+of 30 minutes and 180 CPU minutes. An earlier run on commit b067534, which differs only in
+where the slow benches set their current tolerance, in the job slots that `.ci/run` gives on
+machines outside six to eight cores, and in documents, gave the same figures
+in 22 min 21 s and 140 min 34 s. The same script on a clean clone of commit 05800ee, pinned to
+two cores with `taskset -c 0,1`, passed in 72 min 39 s of wall time and 135 min 30 s of CPU,
+inside CI's 120-minute limit. The power figures at ss_cold and ff_hot are printed by the `function`
 bench and judged only at tt. Both configurations ran their planted faults and caught them.
 
 `signoff/core.toml` signs off the drawn core on its own: DRC in both decks, LVS, extraction,
