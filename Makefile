@@ -5,7 +5,7 @@ SEQ_DIR := build/seq
 SEQ_SO := $(SEQ_DIR)/ltadc_seq.so
 RTL := rtl/ltadc_seq.sv rtl/ltadc_seq_cosim.sv
 
-.PHONY: all seq lint test demo signoff logic-reset clean
+.PHONY: all seq lint test demo signoff logic-reset logic-bench logic-flow clean
 
 all: seq
 
@@ -35,6 +35,18 @@ logic-reset:
 	mkdir -p build/logic
 	iverilog -g2012 -o build/logic/reset.vvp rtl/ltadc_seq.sv tests/logic/ltadc_seq_reset_tb.sv
 	vvp -n build/logic/reset.vvp
+
+# Prints failures for the sign-off row logic_bench: the sequencer around the model with ideal
+# parameters and no noise.
+logic-bench:
+	mkdir -p build/logic
+	$(PYTHON) model/ideal_params.py --out build/logic/ideal.txt
+	iverilog -g2012 -o build/logic/bench.vvp rtl/ltadc_seq.sv model/ltadc_analog_model.sv tests/logic/ltadc_seq_tb.sv
+	vvp -n build/logic/bench.vvp +params=build/logic/ideal.txt
+
+# Prints slack, violations and power of the sequencer routed by the stock OpenROAD flow.
+logic-flow:
+	flow/run.sh build/flow
 
 demo: seq layout
 	signoff sim signoff/adc.toml function --corner tt

@@ -21,9 +21,10 @@ bench or run that covers the row today, or says plainly that it is not covered y
      - high
      - The fine DAC keeps all 64 units of a side on FP/FN at every decision and switches only
        their plates among the four rails, so a comparator offset is one constant shift.
-     - Not covered yet. The ``model_mismatch`` bench and a model unit test (a fixed fine
-       comparator offset moves all 63 fine thresholds equally) come with the model. The
-       structure itself is in ``ltadc_fdac``.
+     - ``tests/test_model.py::test_fine_comparator_offset_shifts_every_level_alike``: a fixed
+       5 mV fine comparator offset moves all 1023 transition levels of the ideal model by the
+       same 2.000 LSB. ``model_mismatch`` applies each sample's comparator offsets at FP/FN
+       through the measured fine DAC weights.
    * - R2
      - Over-range works by extrapolation. A compressing input pair and a 12 mV coarse
        comparator offset add up to 1 LSB of DNL at every coarse transition.
@@ -33,16 +34,19 @@ bench or run that covers the row today, or says plainly that it is not covered y
        0.3 LSB since the degeneration went for the offset row (R8).
      - ``dc_fast`` and ``dc_slow`` put two inputs 1 mV beside coarse transitions. The
        amplifier transfer curve is in ``benches/blocks/core_transfer.sp``, which reads up to
-       0.315 LSB in slow mode at ss_cold on the schematic, over the budget.
-       ``model_mismatch`` is not built yet.
+       0.315 LSB in slow mode at ss_cold on the schematic, over the budget. The model takes
+       each amplifier's held-rail curve over +/-2.5*a*Delta from the extracted core at the corner
+       or sample in hand, so ``model_mismatch`` carries the compression at the sample's
+       comparator shift. ``tests/test_model.py::test_coarse_comparator_offset_is_absorbed_by_the_over_range``
+       shows the over-range absorbing a coarse offset in the ideal model.
    * - R3
      - The gain follows R/U_T from a fixed bias current, so it spreads from 5.9 to 10.6 over
        the corners, and the fine comparator noise grows at the low-gain corner.
      - medium
      - Gain window 5.5 to 11, fine comparator noise at most 0.4 mV rms, no saturation at gain
        11 and 1.62 V.
-     - ``core_offset`` prints ``gain_a`` and ``gain_b`` at every corner. ``model_sndr`` is
-       not built yet.
+     - ``core_offset`` prints ``gain_a`` and ``gain_b`` at every corner. ``model_sndr`` runs at
+       every corner with the gain and the noise estimates of that corner.
    * - R4
      - At one eighth of the current the folding sources refer more offset, and sized for fast
        mode they bring the A/B offset difference to 0.95 mV at 3 sigma.
@@ -62,8 +66,10 @@ bench or run that covers the row today, or says plainly that it is not covered y
        both held residues.
      - low
      - SPEED enters the sequencer, which registers it only between frames.
-     - ``function`` changes SPEED only between frames. The logic testbench case with a change
-       in mid-conversion is not built yet.
+     - ``function`` changes SPEED only between frames. ``logic_bench``
+       (``tests/logic/ltadc_seq_tb.sv``) changes SPEED in the middle of a conversion with START
+       high and checks that the analog speed control moves only between frames and that no
+       frame starts during the 80-cycle hold-off of the new clock.
    * - R7
      - No series-parallel arrangement of equal segments gives 8:1 with every segment in use.
      - low
@@ -110,14 +116,16 @@ bench or run that covers the row today, or says plainly that it is not covered y
      - medium
      - Per-sample constants add linearly. The row is the worst of ten samples, and DNL and
        missing codes come from the model's transition levels found with its noise off.
-     - Covered by the model work, which is not built yet: a tools test in which a noise-free
-       ideal model reads zero DNL and one unit of CDAC B off by 1% reads the predicted DNL, and
-       ``model_mismatch``.
+     - ``tests/test_model.py::test_ideal_levels_have_no_dnl`` (the noise-free ideal model reads
+       zero DNL in both speeds) and ``test_auxiliary_unit_of_b_one_percent_high`` (one
+       auxiliary unit of CDAC B 1% large compresses the fine scale by 0.5%, so the last code of
+       every coarse step reads -0.075 LSB and every other code +0.005 LSB, as predicted).
+       ``model_mismatch`` finds the 1023 transition levels by bisection with the noise off.
    * - R12
      - Reported: cap_mim_m3_1 draws 2.8% um of mismatch, which would put the CDAC term of the
        DNL at 0.82 LSB. Not a fault. That coefficient belongs to the legacy model, while the
        simulations use the continuous models at 0.47% um.
      - none
      - No change.
-     - Covered by the model work, which is not built yet: ``model_mismatch`` characterises the
-       CDAC weights of each sample and so measures the unit sigma that it uses.
+     - ``model_mismatch`` characterises the CDAC group weights of both arrays and sides in each
+       sample, so the DNL it reads carries the unit sigma of the continuous models.
