@@ -41,7 +41,7 @@ logic-reset:
 logic-bench:
 	mkdir -p build/logic
 	$(PYTHON) model/ideal_params.py --out build/logic/ideal.txt
-	iverilog -g2012 -o build/logic/bench.vvp rtl/ltadc_seq.sv model/ltadc_analog_model.sv tests/logic/ltadc_seq_tb.sv
+	iverilog -g2012 -I model -o build/logic/bench.vvp rtl/ltadc_seq.sv model/ltadc_analog_model.sv tests/logic/ltadc_seq_tb.sv
 	vvp -n build/logic/bench.vvp +params=build/logic/ideal.txt
 
 # Prints slack, violations and power of the sequencer routed by the stock OpenROAD flow.
@@ -71,7 +71,7 @@ SWEEP_WORKER ?= main
 CROSSED_OUT := build/signoff/crossed-$(SWEEP_WORKER)
 MISMATCH_OUT := build/signoff/mismatch-$(SWEEP_WORKER).sim.dc_fast
 
-.PHONY: crossed mismatch
+.PHONY: crossed mismatch model-spectrum datasheet-plots
 
 crossed:
 	status=0; \
@@ -105,3 +105,19 @@ layout:
 .PHONY: layout-png
 layout-png: layout
 	$(PYTHON) layout/render.py build/gds/ltadc_core.gds doc/ltadc_core.png --width 900
+
+# The model's sine figures in both speeds at the three corners (sweeps/model_spectrum.toml).
+SPECTRUM_OUT := build/signoff/model-spectrum-$(SWEEP_WORKER)
+model-spectrum: seq layout
+	signoff sim sweeps/model_spectrum.toml model_spectrum -j 3 -D worker=$(SWEEP_WORKER)
+	column -t -s, $(SPECTRUM_OUT)/spec/values.csv
+
+# Plots of the datasheet from a finished run of signoff/adc.toml (ADC_RUN) and a run of
+# model_mismatch without mismatch (NOMINAL_RUN), named in the titles by RUN_NAME.
+ADC_RUN ?= build/signoff/adc
+NOMINAL_RUN ?= build/datasheet/nominal
+RUN_NAME ?= local
+datasheet-plots:
+	$(PYTHON) -c 'import matplotlib' 2>/dev/null || $(PYTHON) -m pip install --quiet matplotlib
+	$(PYTHON) tools/datasheet_plots.py --nominal $(NOMINAL_RUN)/spec/model_mismatch/tt \
+		--samples $(ADC_RUN)/spec/model_mismatch --sine $(ADC_RUN)/spec/model/tt --name "$(RUN_NAME)"

@@ -104,12 +104,15 @@ bench or run that covers the row today, or says plainly that it is not covered y
        ``cdac_transfer``, the layout fault at ``lvs``), the slow-mode benches take their largest
        timestep from the slow clock and run each clock only while it is selected, the
        slow-mode benches set a 10 pA current tolerance, the core's DC offsets come from two
-       points, the converter's nine transistor runs each get a job slot, and ``.ci/run``
+       points, the converter's twelve long transistor runs (the model's own conversions among
+       them) each get a job slot, the model's planted fault aims at ``model_dnl`` (ten
+       characterisations of about a minute each, no transistor conversions), and ``.ci/run``
        prints its wall and CPU time.
-     - The times that ``.ci/run`` prints: 22 min 21 s of wall time and 140 min 34 s of CPU on
-       8 cores (clean clone of commit b067534), and 72 min 39 s and 135 min 30 s pinned to two
-       cores (commit 05800ee). The model's own transistor run is not built yet and will add
-       to it.
+     - The times that ``.ci/run`` prints. Before the model: 22 min 21 s of wall time and
+       140 min 34 s of CPU on 8 cores (clean clone of commit b067534), and 72 min 39 s and
+       135 min 30 s pinned to two cores (commit 05800ee). With the model, its own transistor
+       conversions, its mismatch samples and the sequencer's flow: 30 min 1 s and 207 min 29 s
+       (commit 8a3b47a), over the budget. The overrun is open as ``ci_time``.
    * - R11
      - The DNL roll-up added per-sample constants (A/B offset difference, compression) in
        quadrature, though they repeat at every coarse transition of a sample.

@@ -313,3 +313,55 @@ Hold nodes loaded by their shields
    146 ns time constant at ss_cold. The hold switches moved into the rail band, so each hold node
    is one local track in one channel with an empty track on each side before its shields. It
    now carries 61 to 68 fF.
+
+Model and its characterisation
+------------------------------
+
+The figures in this section come from ``model/characterise.py`` run under ``signoff sim`` on
+the model benches (extracted core, schematics of the other blocks) at commit 8a3b47a and just
+before it, and from the model's own runs on those parameters.
+
+The core's DC tables took minutes per run
+   A DC sweep of the extracted core over +/-60 mV took over 450 s of CPU for both speeds. The
+   sign-off ngspice set-up runs in HSPICE compatibility mode, where every point of a DC sweep
+   starts from a fresh operating point, so each point went through gmin stepping. This is
+   probably also why ``core_offset`` needed gmin stepping at every point. The tables now come
+   from a quasi-static transient (90 s of simulated time on a 2 mV grid, up and back down),
+   which agrees with a true DC sweep within 0.25 uV. A whole characterisation takes 26 to 47 s
+   of one thread.
+
+CDAC attenuation below the plan's 0.65 (open)
+   The differential attenuation of both coarse DACs reads 0.556 at tt, 0.580 at ss_cold and
+   0.531 at ff_hot. About 16% of each top-plate step reaches the opposite top plate through the
+   input pair of the core, so the step on its own plate alone (0.667 at tt) overstates it.
+   Every offset and noise source behind the DACs grows by 1/a at the input, about 17% more than
+   planned. The converter still meets every row in the CI run of commit 8a3b47a (worst model
+   DNL 0.596 LSB over ten samples against 0.9), but the item stays open as
+   ``cdac_attenuation`` in ``signoff/pending``.
+
+Hold nodes settle slowly at ss_cold in fast mode (open)
+   At ss_cold the amplifier output settles with a time constant near 290 ns against the 215 ns
+   budget. Five cycles after a step 1.1% is left, and the held rails keep 0.56% of the previous
+   conversion's value against the 0.3% target. The model carries this as its hold memory, and
+   ``dc_fast`` and ``model_agreement`` at ss_cold still read 0.39 LSB and 1 LSB in the CI run of
+   commit 8a3b47a. The item stays
+   open as ``core_hold_settling``.
+
+Model weights measured in fast mode only (open)
+   The parameter file holds one set of DAC weights, measured in fast mode. In an early tt trial
+   the slow-mode weights read about 8% larger (attenuation 0.606 against 0.559), because the
+   core's input capacitance changes with its bias. The ratios that set the code do not change,
+   but the residues at the amplifier inputs, and so the compression that the slow-mode DNL
+   sees, are about 8% off. The item stays open as ``model_slow_cdac_weights``.
+
+Continuous integration over its time budget (open)
+   ``.ci/run`` on a clean clone of commit 8a3b47a took 30 min 1 s of wall time and 207 min 29 s
+   of CPU on 8 cores, against 30 minutes and 180 CPU minutes. Before the model it took 134 CPU
+   minutes. By the run times of that CI, the model bench's own transistor conversions (the
+   ``dc_fast`` deck at three corners, about 11 CPU minutes each) add about 35 CPU minutes, the
+   ten mismatch characterisations and the planted model fault, which repeats them, about 20,
+   and the sequencer's flow about 4. The plan budgeted the model at 8 minutes, but every
+   converter transient costs about twice its first-cut figure since the core was resized and
+   extracted (36 ms a timepoint against 16). Two changes to the converter transients were tried
+   on a 106-cycle cut of ``dc_fast`` at tt (176 s of CPU): a looser truncation tolerance
+   (``trtol=14``, 185 s) and Gear integration (223 s); neither helped. Not fixed.

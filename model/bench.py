@@ -3,6 +3,7 @@
 the model (and, for `model`, the transistor converter on the fast DC inputs)."""
 
 import argparse
+import hashlib
 import math
 import os
 import re
@@ -53,7 +54,9 @@ def run_name():
 
 
 def characterise(speeds, noise, work):
-    params = ROOT / "build" / "model" / run_name()
+    # Runs of other configurations can share a corner name, so the run folder is in the name too.
+    tag = hashlib.sha1(str(work.resolve()).encode()).hexdigest()[:8]
+    params = ROOT / "build" / "model" / f"{run_name()}-{tag}"
     params.mkdir(parents=True, exist_ok=True)
     command = [sys.executable, "model/characterise.py", "--out", str(params), "--speeds", ",".join(speeds)]
     if not noise:
@@ -67,7 +70,7 @@ def characterise(speeds, noise, work):
 
 def build_model(work):
     vvp = work / "ltadc_model.vvp"
-    run(["iverilog", "-g2012", "-o", str(vvp), *RTL], work / "iverilog.log")
+    run(["iverilog", "-g2012", "-I", "model", "-o", str(vvp), *RTL], work / "iverilog.log")
     return vvp
 
 
@@ -137,13 +140,25 @@ def bench_model(work):
         print(f"code_transistor_{index} = {code_transistor}")
     print(f"agreement_lsb = {int(np.max(np.abs(model - transistors)))}")
 
+    sine_figures(vvp, params, "fast", work, "")
+
+
+def sine_figures(vvp, params, speed, work, suffix):
     phases = 2 * math.pi * SINE_CYCLES * np.arange(SINE_POINTS) / SINE_POINTS
     sine = SINE_AMPLITUDE_V * np.sin(phases)
-    codes = model_codes(vvp, params, "fast", sine, True, work, "sine")
+    codes = model_codes(vvp, params, speed, sine, True, work, f"sine{suffix}")
     result = spectrum.coherent_spectrum(codes, SINE_CYCLES)
-    print(f"sndr_db = {result.sndr_db:.2f}")
-    print(f"sfdr_db = {result.sfdr_db:.2f}")
-    print(f"enob_bits = {result.enob:.2f}")
+    print(f"sndr{suffix}_db = {result.sndr_db:.2f}")
+    print(f"sfdr{suffix}_db = {result.sfdr_db:.2f}")
+    print(f"enob{suffix}_bits = {result.enob:.2f}")
+
+
+def bench_spectrum(work):
+    """Both speeds' sine figures with no transistor run, for the datasheet."""
+    params = characterise(["fast", "slow"], noise=True, work=work)
+    vvp = build_model(work)
+    for speed in ("fast", "slow"):
+        sine_figures(vvp, params, speed, work, f"_{speed}")
 
 
 def bench_mismatch(work):
@@ -164,14 +179,12 @@ def bench_mismatch(work):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("bench", choices=["model", "mismatch"])
+    parser.add_argument("bench", choices=["model", "mismatch", "spectrum"])
     args = parser.parse_args()
 
     work = Path(environment("SIGNOFF_DIR"))
-    if args.bench == "model":
-        bench_model(work)
-    else:
-        bench_mismatch(work)
+    benches = {"model": bench_model, "mismatch": bench_mismatch, "spectrum": bench_spectrum}
+    benches[args.bench](work)
 
 
 if __name__ == "__main__":

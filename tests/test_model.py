@@ -26,7 +26,7 @@ def vvp(tmp_path_factory):
     for tool in ("iverilog", "vvp"):
         assert shutil.which(tool), f"{tool} is not installed"
     path = tmp_path_factory.mktemp("model") / "ltadc_model.vvp"
-    subprocess.run(["iverilog", "-g2012", "-o", str(path), *SOURCES], cwd=ROOT, check=True)
+    subprocess.run(["iverilog", "-g2012", "-I", "model", "-o", str(path), *SOURCES], cwd=ROOT, check=True)
     return path
 
 

@@ -1,0 +1,238 @@
+ltadc: 10-bit two-step SAR ADC, 200 kS/s and 20 kS/s
+======================================================
+
+ltadc is a 10-bit differential analog-to-digital converter for the multiplexed sensor channel of
+a SKY130 chip. It converts 2 Vppd at 200 kS/s in fast mode or at 20 kS/s in slow mode, and
+every code is delivered within the 20-cycle frame of its own sample, so the multiplexer ahead
+of it can switch channels on every sample. It needs no trim and no calibration.
+
+The converter is a two-step SAR with two residues. A 6-bit coarse SAR samples the input onto
+two capacitor DACs (A and B) and leaves two residues one coarse step apart. Two matched
+open-loop amplifiers (gain near 8) hold both residues, and source followers turn the held
+voltages into the four reference rails of a 6-bit fine SAR. The fine SAR looks for the point
+where the interpolation of the two residues crosses zero, so the amplifier gain cancels and
+only the offset difference between the two paths reaches the code. The code is
+``DATA = clip(16*k + c - 24, 0, 1023)``, where k is the coarse code and c the fine code, and
+the two extra fine bits give 1.5 coarse steps of over-range on each side.
+
+.. code-block:: text
+
+    VINP/VINN --+--> CDAC A --(AP/AN)--+--> coarse comparator ------------------------------> CMPC
+                |   (64 u + aux)       +--> amplifier A --hold--> followers --> RAP/RAN --+
+                +--> CDAC B --(BP/BN)--+--> dummy comparator input                      +--> fine DAC --> fine comparator --> CMPF
+                    (64 u + aux)       +--> amplifier B --hold--> followers --> RBP/RBN --+
+    VREFP VREFN VCM IBIAS   bias: mirrors from IBIAS, reference divided by 8 in slow mode
+    CLK START RST_N SPEED -> ltadc_seq -> switch controls, speed, DATA[9:0], VALID
+
+Pins
+----
+
+=================  =========  ====================================  ==============================
+pin                direction  level                                 source assumed in the benches
+=================  =========  ====================================  ==============================
+VDD, VSS           supply     1.62 to 1.98 V                        1 ohm
+VINP, VINN         analog in  VCM +/- 0.5 V                         1 kohm each
+VREFP, VREFN       reference  1.4 V and 0.4 V                       100 ohm each
+VCM                reference  0.9 V                                 1 kohm
+IBIAS              current    1 uA into the pin                     10 Mohm and 1 pF
+CLK                digital    4 MHz fast, 400 kHz slow (20 x fs)    50 ohm, 2 ns edges
+START              digital    high converts back to back            50 ohm, 2 ns edges
+RST_N              digital    low aborts and resets                 50 ohm, 2 ns edges
+SPEED              digital    high is fast mode                     50 ohm, 2 ns edges
+DATA[9:0], VALID   digital    VDD levels                            10 fF load each
+=================  =========  ====================================  ==============================
+
+Full scale is +/-(VREFP - VREFN) = +/-1.0 V differential, so one LSB is 1.953 mV. The input
+common mode should stay within a few tens of millivolts of VCM, because the sampling switches
+and the comparator-side resets are referred to it.
+
+Timing
+------
+
+A conversion starts at the first rising CLK edge with START high. With START held high the
+converter samples every 20 cycles. VALID is high for exactly one cycle, 18 cycles after the
+sampling edge, and DATA changes only at that rising edge.
+
+========  =========================================================================================
+cycle     event
+========  =========================================================================================
+0         sampling: top plates released at the rise, input switches open at the fall
+1 to 6    coarse decision at each rise, DAC switching at the fall; CDAC B steps its auxiliary unit
+          at the fall of cycle 6
+6 to 11   hold nodes track the amplifiers from the fall of cycle 6 to the fall of cycle 11
+11        fine DAC top plates released at the rise, hold switches open at the fall
+12        coarse DACs return to tracking the input
+12 to 17  fine DAC plates switch at the rise, fine decision at the fall
+18        DATA updated at the rise, VALID high for one cycle
+19        idle; the next sampling edge may follow
+========  =========================================================================================
+
+The input is tracked from cycle 12 to the next sampling edge (2.0 us in fast mode), so a
+multiplexer can switch as soon as the previous sample has been taken. SPEED is registered only
+between frames. After the registered speed changes, and after RST_N, the sequencer ignores
+START for 80 cycles of the new clock (20 us fast, 200 us slow) while the bias lines settle.
+RST_N aborts a conversion at any cycle and returns every switch to tracking.
+
+Electrical characteristics
+--------------------------
+
+The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C, high resistors and capacitors) and
+ff_hot (1.98 V, 85 C, low resistors and capacitors), with the references, VCM, IBIAS and the
+clocks of the pin table at every corner. Min and max are taken over the three corners unless a
+row says otherwise. The view column says what was simulated: "transistors" is the schematic of
+every block with the core extracted from its layout (capacitance only), "extracted" is the core
+alone as extracted, and "model" is the real-number model with parameters from block simulations
+of that corner or sample. Every figure comes from the CI run of commit 8a3b47a (``.ci/run`` on
+a clean clone with an empty HOME, ``signoff run signoff/adc.toml``) unless the row names another
+run. The nominal run is ``signoff sim signoff/adc.toml model_mismatch --samples 0`` at the same
+commit. The spectrum run is ``make model-spectrum`` (``sweeps/model_spectrum.toml``) at commit
+@SPECTRUMCOMMIT@, which runs the same characterisation and model as ``model`` in both speeds
+without the transistor conversions.
+
+=====================================  =================  ==========  ==========  ==========  ======  ==============
+parameter                              condition          min         typical     max         unit    view
+=====================================  =================  ==========  ==========  ==========  ======  ==============
+resolution                                                            10                      bits
+input range, differential                                             2                       Vpp
+sample rate                            fast / slow                    200 / 20                kS/s
+supply                                                    1.62        1.8         1.98        V
+temperature                                               -20         27          85          C
+code error, function bench             both speeds        0           0           0           LSB     transistors
+fit error of six DC inputs             fast               0.39        0.39        0.39        LSB     transistors
+fit error of six DC inputs             slow               0.39        0.39        0.39        LSB     transistors
+DNL, no mismatch                       fast               0.008       0.012       0.014       LSB     model, nominal
+DNL, no mismatch                       slow               0.010       0.015       0.021       LSB     model, nominal
+INL, no mismatch                       fast               0.019       0.033       0.040       LSB     model, nominal
+INL, no mismatch                       slow               0.027       0.040       0.058       LSB     model, nominal
+DNL, worst of 10 mismatch samples      tt, both speeds                            0.596       LSB     model
+INL, worst of 10 mismatch samples      tt, both speeds                            0.574       LSB     model
+missing codes, 10 mismatch samples     tt, both speeds                            0           codes   model
+SNDR, 99.6 kHz at -0.5 dBFS            fast               59.09       60.44       60.87       dB      model
+SFDR, 99.6 kHz at -0.5 dBFS            fast               82.34       83.88       83.88       dB      model
+ENOB, 99.6 kHz at -0.5 dBFS            fast               9.52        9.75        9.82        bits    model
+SNDR, 9.96 kHz at -0.5 dBFS            slow               59.40       60.57       61.02       dB      model, spectrum run
+model against transistor codes         six DC inputs      1           1           1           LSB     model, transistors
+A/B offset difference of the core      no mismatch        0.003       0.004       0.006       mV      extracted
+A/B offset difference, 20 samples      tt                                         0.655       mV      extracted
+residue gain at the rails              fast               6.00        7.57        9.18                extracted
+residue gain at the rails              slow               6.58        8.35        10.20               extracted
+CDAC attenuation, differential         both arrays        0.531       0.556       0.580               model characterisation
+power, converter                       fast, 200 kS/s     60.3        70.1        84.9        uW      transistors
+power, converter                       slow, 20 kS/s      8.7         10.2        16.7        uW      transistors
+power, sequencer (flow estimate)       4 MHz / 400 kHz                24.6 / 2.5              uW      routed netlist
+=====================================  =================  ==========  ==========  ==========  ======  ==============
+
+The power rows of the specification are judged at tt: at most 100 uW fast (met, 70.1 uW) and at
+most 16 uW slow (met, 10.2 uW). The 10 uW slow-mode stretch goal is missed by 0.2 uW. The
+converter's power is the average over whole conversions of the VDD, VREFP, VREFN and VCM
+currents times their voltages, plus IBIAS times VDD. The code error, the fit error and the model
+agreement are judged on the converter as the specification asks; the model's codes differ from
+the transistor codes by 1 LSB only at -0.412 V, where the transistor converter reads 300 against
+the model's 301 (ideal 301). That input sits 0.06 LSB above a transition, and the transistor
+benches run at ngspice's default relative tolerance of 1e-3, which moves that code by 1 LSB
+(at 1e-4 the transistors read 301).
+
+Linearity and dynamic performance
+---------------------------------
+
+DNL and INL come from the model's 1023 transition levels, found by bisection with its noise
+sources off. Without mismatch they show the periodic interpolation error of the amplifiers'
+shared compression, which repeats in each of the 64 coarse steps. With mismatch the offset
+difference between the two paths adds a step of the same sign at every coarse transition.
+
+.. image:: model_linearity.png
+   :width: 640
+
+The model's spectrum at tt is below. The quantisation noise alone of a 10-bit converter
+at -0.5 dBFS gives 61.5 dB, so the estimated noise of the comparators, the amplifiers and the
+sampling costs about 1 dB. The largest spur sits more than 80 dB below the signal at every corner.
+
+The noise estimates behind these figures, at tt (fast mode), are 245 uV rms at the fine
+comparator input, 135 uV at the coarse comparator input, 378 uV on each held differential rail,
+114 uV of fine DAC reset noise and 20 uV of sampling kT/C on each coarse DAC.
+
+.. image:: model_spectrum.png
+   :width: 640
+
+Noise is an estimate. ngspice has no periodic noise analysis and its devices are silent in a
+transient, so the model adds seeded noise whose rms values come from .noise runs: each
+comparator's input pair at its operating point over its integration bandwidth, the core's
+output noise over the hold bandwidth, and kT/C of the sampling, hold and fine DAC capacitors.
+The .noise runs check that the poly load resistors contribute. SNDR and ENOB carry that
+estimate, and a measurement on silicon can differ from it.
+
+Power
+-----
+
+=============================  ==========  ==========  ==========================================
+item                           fast        slow        source
+=============================  ==========  ==========  ==========================================
+converter, tt                  70.1 uW     10.2 uW     ``function`` bench, transistors
+converter, ss_cold             60.3 uW     8.7 uW      ``function`` bench, transistors
+converter, ff_hot              84.9 uW     16.7 uW     ``function`` bench, transistors
+sequencer, typical library     24.6 uW     2.5 uW      ``logic_flow``, routed netlist in OpenSTA
+=============================  ==========  ==========  ==========================================
+
+The sequencer's figure is an estimate from the stock OpenROAD flow's routed netlist with the
+typical library and a switching activity of 0.1 on every input; about 58% of it is the clock
+tree. It is not part of the power rows of the specification.
+
+The Schreier figure of merit, SNDR + 10 log10((fs/2)/P), with the model's SNDR at tt and the
+converter's power at tt, is 152.0 dB in fast mode and 150.5 dB in slow mode. With the
+sequencer's estimate added to the power it is 150.7 dB and 149.6 dB.
+
+Layout and area
+---------------
+
+The residue-amplifier core is drawn as one matched block (both input pairs in one
+common-centroid array, the load resistors interleaved bar by bar, the nets of both paths routed
+with equal lengths and shields), and every converter figure above uses its extraction. The
+other blocks are schematics with estimated wire loads and are not drawn yet.
+
+==================================  ======================  ==========  =============================
+block                               size                    area        source
+==================================  ======================  ==========  =============================
+residue-amplifier core (drawn)      320.6 x 497.4 um        0.159 mm2   ``ltadc_core.area_um2``
+sequencer (routed, die)             99.9 x 99.9 um          0.010 mm2   ``logic_flow``, 377 cells
+coarse DACs, fine DAC, comparators  not drawn                           plan: 0.044 mm2
+==================================  ======================  ==========  =============================
+
+The core is more than four times its 0.035 mm2 budget. The channels that route every matched
+net with a grounded shield beside it set its size.
+
+.. image:: ltadc_core.png
+   :width: 480
+
+Integration notes
+-----------------
+
+- Drive VREFP and VREFN from sources of 100 ohm or less. The coarse DACs draw their switching
+  charge from them in the first half of each coarse cycle.
+- The converter takes its bias from a 1 uA current into IBIAS. All bias currents scale with it,
+  so the gain follows the corner (5.5 to 11 over the corners and speeds) while the code does not.
+- Allow the 80-cycle hold-off after every speed change and after reset. A START that arrives
+  during the hold-off is ignored, not queued.
+- The sequencer's power is not in the converter's power rows. Its estimate from the OpenROAD
+  flow is listed beside them.
+
+Open items
+----------
+
+These items are open in ``signoff/pending`` and are written down there with their figures.
+
+- The core's area is 0.159 mm2 against its 0.035 mm2 budget.
+- Slow-mode interpolation error of the amplifiers reads 0.315 LSB at ss_cold on the schematic
+  (0.318 LSB at four crossed corners) against the 0.3 LSB budget.
+- The rails of the core settle to 0.098 LSB at tt against the fine DAC's 0.05 LSB share. The
+  cause is not found.
+- The coarse DACs' differential attenuation is 0.531 to 0.580 against the plan's 0.65, so every
+  offset and noise source behind them counts about 17% more at the input than planned.
+- At ss_cold in fast mode the held rails keep 0.56% of the previous conversion against the 0.3%
+  target. The model carries it as its hold memory.
+- The model's DAC weights are measured in fast mode only.
+- The continuous-integration run takes 30 min 1 s of wall time and 207 min 29 s of CPU on 8
+  cores, over its 30-minute and 180 CPU-minute budget.
+- The coarse DACs, the fine DAC, the comparators and the bias are not drawn, and the sequencer's
+  flow checks routing, antennas and timing but not LVS. Its timing uses one nominal RC corner
+  at both library corners.
+- The 10 uW slow-mode stretch goal is missed (10.2 uW).

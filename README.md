@@ -22,54 +22,71 @@ offset difference between the two paths reaches the code.
 
 ## Results
 
-The figures below come from one run of `.ci/run` on a clean clone of commit 95fee5d with an
+The figures below come from one run of `.ci/run` on a clean clone of commit 8a3b47a with an
 empty HOME (`signoff run signoff/core.toml` and `signoff/adc.toml`, figures in
-`build/signoff/*/spec/values.csv` and in each run's log). The converter benches simulate the
-schematics of the coarse DACs, comparators, fine DAC and bias with the kit's device models,
-junction areas and estimated wire loads of the top-level routes, and the core as extracted from
-its layout (capacitance only). Nothing here comes from a model. The corners are tt (1.8 V,
-27 C), ss_cold (1.62 V, -20 C) and ff_hot (1.98 V, 85 C).
+`build/signoff/*/spec/values.csv` and in each run's log). Both configurations end with
+`SIGNOFF PASS`. The transistor benches simulate the schematics of the coarse DACs, comparators,
+fine DAC and bias with the kit's device models, junction areas and estimated wire loads of the
+top-level routes, and the core as extracted from its layout (capacitance only). The model rows
+run the real-number model with parameters that the same run measured on those netlists at the
+corner or mismatch sample in hand. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C)
+and ff_hot (1.98 V, 85 C).
 
 | row | figure | view | limit | tt | ss_cold | ff_hot | status |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| function_typical | code error, both speeds | schematic, extracted core | at most 4 LSB | 0 | | | met |
-| function_corners | code error, both speeds | schematic, extracted core | at most 4 LSB | 0 | 0 | 0 | met |
-| linearity_fast | fit error of six DC inputs, fast | schematic, extracted core | at most 1.5 LSB | 0.39 | 0.39 | 0.39 | met |
-| linearity_slow | fit error of six DC inputs, slow | schematic, extracted core | at most 1.5 LSB | 0.39 | 0.39 | 0.39 | met |
+| function_typical | code error, both speeds | transistors | at most 4 LSB | 0 | | | met |
+| function_corners | code error, both speeds | transistors | at most 4 LSB | 0 | 0 | 0 | met |
+| linearity_fast | fit error of six DC inputs, fast | transistors | at most 1.5 LSB | 0.39 | 0.39 | 0.39 | met |
+| linearity_slow | fit error of six DC inputs, slow | transistors | at most 1.5 LSB | 0.39 | 0.39 | 0.39 | met |
 | core_offset | A/B offset difference, no mismatch | extracted | at most 1.0 mV | 0.004 | 0.003 | 0.006 | met |
 | core_offset_mismatch | worst of 20 fixed-seed samples | extracted | at most 1.0 mV | 0.655 | | | met |
-| power_fast | power at 200 kS/s | schematic, extracted core | at most 100 uW | 70.1 | 60.3 | 84.9 | met (judged at tt) |
-| power_slow | power at 20 kS/s | schematic, extracted core | at most 16 uW | 10.2 | 8.7 | 16.7 | met (judged at tt) |
-| power_slow_stretch | power at 20 kS/s | schematic, extracted core | at most 10 uW | 10.2 | | | missed (stretch) |
+| model_sndr | SNDR, fast, 99.6 kHz at -0.5 dBFS | model | at least 56 dB | 60.44 | 60.87 | 59.09 | met |
+| model_sfdr | SFDR, same record | model | at least 68 dB | 83.88 | 82.34 | 83.01 | met (stretch) |
+| model_agreement | model against transistor codes, six DC inputs | model, transistors | at most 2 LSB | 1 | 1 | 1 | met |
+| model_dnl | worst DNL of 10 samples, both speeds | model | at most 0.9 LSB | 0.596 | | | met |
+| model_missing_codes | missing codes, 10 samples, both speeds | model | 0 | 0 | | | met |
+| power_fast | power at 200 kS/s | transistors | at most 100 uW | 70.1 | 60.3 | 84.9 | met (judged at tt) |
+| power_slow | power at 20 kS/s | transistors | at most 16 uW | 10.2 | 8.7 | 16.7 | met (judged at tt) |
+| power_slow_stretch | power at 20 kS/s | transistors | at most 10 uW | 10.2 | | | missed (stretch) |
+| logic_bench | failures of the sequencer testbench around the model | RTL, model | 0 | 0 | | | met |
 | logic_reset | sequencer outputs unknown after reset, Icarus | RTL | 0 | 0 | | | met |
+| logic_setup_slack | worst setup slack, slow and fast corners, 5% derate | routed netlist | at least 0 ns | 8.10 | | | met |
+| logic_hold_slack | worst hold slack, same | routed netlist | at least 0 ns | 0.216 | | | met |
+| logic_route | detailed-route and antenna violations | routed layout | 0 | 0 | | | met |
 | cdac_aux_step (own row) | step between the residues of CDAC B and A | schematic | 30.6 to 31.9 mV | 31.25 | 31.25 | 31.25 | met |
 
-That run took 20 min 4 s of wall time and 133 min 53 s of CPU on 8 cores, inside the budget
-of 30 minutes and 180 CPU minutes. An earlier run on commit b067534, which differs only in
-where the slow benches set their current tolerance, in the job slots that `.ci/run` gives on
-machines outside six to eight cores, and in documents, gave the same figures
-in 22 min 21 s and 140 min 34 s. The same script on a clean clone of commit 05800ee, pinned to
-two cores with `taskset -c 0,1`, passed in 72 min 39 s of wall time and 135 min 30 s of CPU,
-inside CI's 120-minute limit. The power figures at ss_cold and ff_hot are printed by the `function`
-bench and judged only at tt. Both configurations ran their planted faults and caught them.
+The Schreier figure of merit, SNDR + 10 log10((fs/2)/P), taken from the model's SNDR at tt and
+the converter's power at tt (sequencer excluded), is 152.0 dB in fast mode (60.44 dB, 70.1 uW,
+this run) and 150.5 dB in slow mode (60.57 dB from `make model-spectrum` at commit
+@SPECTRUMCOMMIT@, 10.2 uW from this run).
+
+The model's codes differ from the transistors' by 1 LSB at -0.412 V at every corner, where the
+transistor benches read 300 and the model 301 (the ideal code). The transistor benches run at
+ngspice's default relative tolerance, which moves that code by 1 LSB. Both configurations ran
+their planted faults and caught them: the sequencer's register pair without reset
+(`logic_reset`), the auxiliary unit of the coarse DAC on the wrong phase (`cdac_aux_step`), the
+auxiliary unit drawn as two units (`model_dnl`, through the model's measured DAC weights), and
+the B- hold switch drawn on the B+ path (LVS of the core).
+
+That run took 30 min 1 s of wall time and 207 min 29 s of CPU on 8 cores, over the budget of
+30 minutes and 180 CPU minutes. The model's own transistor conversions at three corners add
+about 35 CPU minutes to the 134 of the previous CI run, and its mismatch samples and their
+planted fault about 20 more. The overrun stands as `ci_time` in `signoff/pending`.
 
 `signoff/core.toml` signs off the drawn core on its own: DRC in both decks, LVS, extraction,
-`core_offset` at the three corners and over the 20 samples, and the planted layout slip (the
-B- hold switch drawn on the B+ path, caught by LVS) all pass, with `SIGNOFF PASS`. The core
-measures 320.6 x 497.4 um (`ltadc_core.area_um2` = 1.594e5).
+`core_offset` at the three corners and over the 20 samples, and the planted layout slip. The
+core measures 320.6 x 497.4 um (`ltadc_core.area_um2` = 1.594e5), and the routed sequencer
+99.9 x 99.9 um.
 
 ![Layout of the residue-amplifier core](doc/ltadc_core.png)
 
 The residue amplifiers' gain at the rails (`core_offset`, extracted) is 7.57 fast and 8.35
 slow at tt, 9.18 and 10.20 at ss_cold, and 6.00 and 6.58 at ff_hot, inside the 5.5 to 11
-window. The power rows cover the analog blocks, references and bias current only. The
-sequencer's own power is outside them until the OpenROAD flow estimates it. The model rows,
-the logic testbench and the sequencer flow rows are not built yet and stand in
-`signoff/pending`, so the converter's configuration cannot end with `SIGNOFF PASS` yet. The
-sequencer fault (a register pair without reset) is caught by `logic_reset`. The auxiliary-phase
-fault of the coarse DAC is caught by the `cdac_aux_step` row of the `cdac_transfer` bench.
-The design notes of the core are in `doc/core.rst`, and the crossed corners and mismatch runs
-in `doc/corners.rst`.
+window. The datasheet is `doc/datasheet.rst`, the design notes of the core are in
+`doc/core.rst`, and the crossed corners and mismatch runs in `doc/corners.rst`. The open items
+of the plan (the core's area, its slow-mode interpolation and rail settling, the coarse DACs'
+attenuation, the hold settling at ss_cold and the fast-only DAC weights of the model) are in
+`signoff/pending` and in `doc/failures.rst`.
 
 ## Set-up and use
 
@@ -78,7 +95,7 @@ PDK under `$PDK_ROOT` and the `signoff` command), two commands do all the set-up
 
 ```
 make demo    # builds the sequencer and converts at the typical corner; prints codes and power
-make test    # unit tests of the measurement script and the netlist rules, and a sequencer lint
+make test    # unit tests of the measurements, the model and its characterisation, the netlist rules, and a sequencer lint
 ```
 
 `signoff` is the project's sign-off tool and is needed to run the benches. Its last line is
@@ -96,8 +113,12 @@ extraction, and `make layout-png` renders `doc/ltadc_core.png` from it. Runs out
 | `make crossed` | each block's shortest testbench at seven crossed corners (`sweeps/crossed.toml`) |
 | `make mismatch` | `dc_fast` at tt over five fixed-seed mismatch samples (`sweeps/mismatch.toml`) |
 | `make layout-devices` | a test cell with one device of each kind through DRC, LVS and extraction |
+| `make model-spectrum` | the model's sine figures in both speeds at the three corners (`sweeps/model_spectrum.toml`) |
+| `make datasheet-plots` | the datasheet's DNL, INL and spectrum plots from a finished sign-off run |
 
-Their results are in `doc/corners.rst`.
+The results of the first two are in `doc/corners.rst`, and those of `make model-spectrum` in
+the datasheet. The sequencer's flow (`make logic-flow`, run by CI) needs the stock
+OpenROAD-flow-scripts under `$FLOW_HOME`, and the model needs Icarus Verilog.
 
 ## Pins
 
@@ -144,8 +165,10 @@ and after reset, START is ignored for 80 cycles of the clock so that the bias li
 | rtl/ | the sequencer and its d_cosim wrapper |
 | benches/ | sign-off decks, the shared converter include and block benches in `benches/blocks/` |
 | layout/ | the klayout.db script of the core, its device functions and a GDS renderer |
-| tools/ | measurement script with its tests in `tests/` |
+| model/ | the real-number model of the analog top, its harness, the characterisation decks and script, and the model benches |
+| flow/ | the sequencer's OpenROAD configuration, constraints and flow script |
+| tools/ | measurements (best fit, spectrum, DNL and INL from transition levels) and the datasheet plots, with their tests in `tests/` |
 | signoff/ | `adc.toml` and `core.toml`, the locked `adc.limits.toml` and `core.limits.toml`, and `pending` |
 | sweeps/ | configurations of the runs outside CI (block benches, crossed corners, mismatch, offset shares) |
 | tests/ | unit tests, planted faults in `tests/faults/`, the layout test cell in `tests/cases/` |
-| doc/ | design notes of the core, corners, design review and design failures |
+| doc/ | datasheet, design notes of the core, corners, design review and design failures |
