@@ -107,7 +107,7 @@ layout-png: layout
 	$(PYTHON) layout/render.py build/gds/ltadc_core.gds doc/ltadc_core.png --width 900
 
 # The model's sine figures in both speeds at the three corners (sweeps/model_spectrum.toml).
-SPECTRUM_OUT := build/signoff/model-spectrum-$(SWEEP_WORKER)
+SPECTRUM_OUT := build/signoff/model-spectrum-$(SWEEP_WORKER).sim.model_spectrum
 model-spectrum: seq layout
 	signoff sim sweeps/model_spectrum.toml model_spectrum -j 3 -D worker=$(SWEEP_WORKER)
 	column -t -s, $(SPECTRUM_OUT)/spec/values.csv

@@ -86,7 +86,7 @@ of that corner or sample. Every figure comes from the CI run of commit 8a3b47a (
 a clean clone with an empty HOME, ``signoff run signoff/adc.toml``) unless the row names another
 run. The nominal run is ``signoff sim signoff/adc.toml model_mismatch --samples 0`` at the same
 commit. The spectrum run is ``make model-spectrum`` (``sweeps/model_spectrum.toml``) at commit
-@SPECTRUMCOMMIT@, which runs the same characterisation and model as ``model`` in both speeds
+9b3498d, which runs the same characterisation and model as ``model`` in both speeds
 without the transistor conversions.
 
 =====================================  =================  ==========  ==========  ==========  ======  ==============
@@ -111,6 +111,7 @@ SNDR, 99.6 kHz at -0.5 dBFS            fast               59.09       60.44     
 SFDR, 99.6 kHz at -0.5 dBFS            fast               82.34       83.88       83.88       dB      model
 ENOB, 99.6 kHz at -0.5 dBFS            fast               9.52        9.75        9.82        bits    model
 SNDR, 9.96 kHz at -0.5 dBFS            slow               59.40       60.57       61.02       dB      model, spectrum run
+SFDR, 9.96 kHz at -0.5 dBFS            slow               82.50       83.44       83.44       dB      model, spectrum run
 model against transistor codes         six DC inputs      1           1           1           LSB     model, transistors
 A/B offset difference of the core      no mismatch        0.003       0.004       0.006       mV      extracted
 A/B offset difference, 20 samples      tt                                         0.655       mV      extracted

@@ -58,7 +58,7 @@ and ff_hot (1.98 V, 85 C).
 The Schreier figure of merit, SNDR + 10 log10((fs/2)/P), taken from the model's SNDR at tt and
 the converter's power at tt (sequencer excluded), is 152.0 dB in fast mode (60.44 dB, 70.1 uW,
 this run) and 150.5 dB in slow mode (60.57 dB from `make model-spectrum` at commit
-@SPECTRUMCOMMIT@, 10.2 uW from this run).
+9b3498d, 10.2 uW from this run).
 
 The model's codes differ from the transistors' by 1 LSB at -0.412 V at every corner, where the
 transistor benches read 300 and the model 301 (the ideal code). The transistor benches run at
