@@ -231,8 +231,8 @@ These items are open in ``signoff/pending`` and are written down there with thei
 - At ss_cold in fast mode the held rails keep 0.56% of the previous conversion against the 0.3%
   target. The model carries it as its hold memory.
 - The model's DAC weights are measured in fast mode only.
-- The continuous-integration run takes 30 min 1 s of wall time and 207 min 29 s of CPU on 8
-  cores, over its 30-minute and 180 CPU-minute budget.
+- The continuous-integration run takes about 30 min of wall time and 207 to 211 min of CPU on
+  8 cores, over its 30-minute and 180 CPU-minute budget.
 - The coarse DACs, the fine DAC, the comparators and the bias are not drawn, and the sequencer's
   flow checks routing, antennas and timing but not LVS. Its timing uses one nominal RC corner
   at both library corners.

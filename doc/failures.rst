@@ -364,4 +364,6 @@ Continuous integration over its time budget (open)
    converter transient costs about twice its first-cut figure since the core was resized and
    extracted (36 ms a timepoint against 16). Two changes to the converter transients were tried
    on a 106-cycle cut of ``dc_fast`` at tt (176 s of CPU): a looser truncation tolerance
-   (``trtol=14``, 185 s) and Gear integration (223 s); neither helped. Not fixed.
+   (``trtol=14``, 185 s) and Gear integration (223 s); neither helped. Giving the core's
+   configuration two job slots instead of eight, so that fewer simulations share the cores,
+   did not help either (commit 8586287: 30 min 8 s and 211 min 6 s). Not fixed.

@@ -69,9 +69,12 @@ auxiliary unit drawn as two units (`model_dnl`, through the model's measured DAC
 the B- hold switch drawn on the B+ path (LVS of the core).
 
 That run took 30 min 1 s of wall time and 207 min 29 s of CPU on 8 cores, over the budget of
-30 minutes and 180 CPU minutes. The model's own transistor conversions at three corners add
+30 minutes and 180 CPU minutes. A second run on a clean clone of commit 8586287, which changes
+the folder of the model's parameters, the job slots of `.ci/run` and documents, gave the same
+figures and ended with `SIGNOFF PASS` for both configurations in 30 min 8 s and 211 min 6 s. The model's own transistor conversions at three corners add
 about 35 CPU minutes to the 134 of the previous CI run, and its mismatch samples and their
-planted fault about 20 more. The overrun stands as `ci_time` in `signoff/pending`.
+planted fault about 20 more, by the run times of that CI. The overrun stands as `ci_time` in
+`signoff/pending`.
 
 `signoff/core.toml` signs off the drawn core on its own: DRC in both decks, LVS, extraction,
 `core_offset` at the three corners and over the 20 samples, and the planted layout slip. The
