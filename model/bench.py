@@ -15,6 +15,7 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "tools"))
+import characterise as characterisation  # noqa: E402
 import linearity  # noqa: E402
 import ltadc_post  # noqa: E402
 import spectrum  # noqa: E402
@@ -115,9 +116,11 @@ def transistor_codes(work):
         f"{body}\n")
     log = work / "dc_fast.log"
     run(["ngspice", "-b", str(run_deck)], log, cwd=work)
-    text = log.read_text()
-    if re.search(r"^\s*(Error|ERROR)\b", text, re.MULTILINE):
-        raise BenchError(f"ngspice reported an error in {log}")
+    text = log.read_text(errors="replace")
+    try:
+        characterisation.check_log(text, "transistor dc_fast")
+    except characterisation.CharacterisationError as error:
+        raise BenchError(str(error)) from None
     try:
         _, codes = ltadc_post.conversions(ltadc_post.read_values(text))
     except ltadc_post.MeasurementError as error:
