@@ -1,27 +1,39 @@
 # Build and test entry points of the lagless two-step ADC.
 
 PYTHON ?= python3
-SEQ_DIR := build/seq
-SEQ_SO := $(SEQ_DIR)/ltadc_seq.so
+SEQ_SO := build/seq/ltadc_seq.so
 RTL := rtl/ltadc_seq.sv rtl/ltadc_seq_cosim.sv
+
+# The DC benches start from a settled operating point and wait for the bias themselves, so
+# they take a sequencer built with a short reset hold-off. function keeps the product's 80.
+SEQ_SHORT_SO := build/seq_short/ltadc_seq_short.so
+SHORT_HOLDOFF_CYCLES := 4
 
 .PHONY: all seq lint test demo signoff logic-reset logic-bench logic-flow clean
 
 all: seq
 
-seq: $(SEQ_SO)
+seq: $(SEQ_SO) $(SEQ_SHORT_SO)
 
 # vlnggen names the library after the first *.v argument; with .sv sources it writes ".so".
 # Its shim takes ports in the order of outputs.h, so that order is checked here.
+# $(1): extra Verilator arguments
+define build_seq
+	rm -rf $(@D) && mkdir -p $(@D)
+	cd $(@D) && ngspice -b vlnggen -- --top-module ltadc_seq_cosim $(1) $(addprefix ../../,$(RTL)) > vlnggen.log 2>&1
+	test -f $(@D)/.so || { cat $(@D)/vlnggen.log; exit 1; }
+	grep -q '^VL_DATA(8,din,5,0)$$' $(@D)/_obj_dir/inputs.h
+	printf 'code\nctrl\n' > $(@D)/order.expected
+	sed -n 's/^VL_DATA([0-9]*,\([a-z]*\),.*/\1/p' $(@D)/_obj_dir/outputs.h > $(@D)/order.found
+	cmp $(@D)/order.expected $(@D)/order.found
+	mv $(@D)/.so $@
+endef
+
 $(SEQ_SO): $(RTL)
-	rm -rf $(SEQ_DIR) && mkdir -p $(SEQ_DIR)
-	cd $(SEQ_DIR) && ngspice -b vlnggen -- --top-module ltadc_seq_cosim $(addprefix ../../,$(RTL)) > vlnggen.log 2>&1
-	test -f $(SEQ_DIR)/.so || { cat $(SEQ_DIR)/vlnggen.log; exit 1; }
-	grep -q '^VL_DATA(8,din,5,0)$$' $(SEQ_DIR)/_obj_dir/inputs.h
-	printf 'code\nctrl\n' > $(SEQ_DIR)/order.expected
-	sed -n 's/^VL_DATA([0-9]*,\([a-z]*\),.*/\1/p' $(SEQ_DIR)/_obj_dir/outputs.h > $(SEQ_DIR)/order.found
-	cmp $(SEQ_DIR)/order.expected $(SEQ_DIR)/order.found
-	mv $(SEQ_DIR)/.so $@
+	$(call build_seq,)
+
+$(SEQ_SHORT_SO): $(RTL)
+	$(call build_seq,-GHOLDOFF_CYCLES=$(SHORT_HOLDOFF_CYCLES))
 
 lint:
 	verilator --lint-only -Wall --top-module ltadc_seq_cosim $(RTL)

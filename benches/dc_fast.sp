@@ -3,15 +3,19 @@ DC linearity of the whole converter in fast mode: six inputs against their best-
 .param tf={1/fclk_fast}
 .param v1=-0.950 v2=-0.412 v3=-0.001 v4=0.251 v5=0.637 v6=0.950
 
-* Reset is taken at rises 1 to 4 and holds START off to rise 83; conversion k starts at
-* rise 64 + 20*k and its input is applied in cycle 5 of the conversion before it.
+* The operating point is in slow mode, because the sequencer's speed register starts at zero.
+* Reset is taken at rises 1 to 4, where the register turns fast, and the clock then stops until
+* rise 81 while the bias lines settle, as long as the product's hold-off would take. The short
+* hold-off of the sequencer ends at rise 83, conversion k starts at rise 64 + 20*k and its input
+* is applied in cycle 5 of the conversion before it.
 .param t_end={207*tf}
 
 .include $ROOT/cells/ltadc_analog.spice
-.model ltadc_seq_model d_cosim(simulation="$ROOT/build/seq/ltadc_seq.so" delay=500p)
+.model ltadc_seq_model d_cosim(simulation="$ROOT/build/seq_short/ltadc_seq_short.so" delay=500p)
 .include $ROOT/benches/ltadc_dut.inc
 
-Vclk clk_src 0 pulse(0 {vdd} {tf-1n} 2n 2n {tf/2-2n} {tf})
+Vclk clk_src clk_run pulse(0 {vdd} {tf-1n} 2n 2n {tf/2-2n} {tf} 4)
+Vclk_run clk_run 0 pulse(0 {vdd} {81*tf-1n} 2n 2n {tf/2-2n} {tf})
 Vrstn rstn_src 0 pwl(0 0 {4.5*tf} 0 {4.5*tf+2n} {vdd})
 Vspeed speed_src 0 {vdd}
 Vstart start_src 0 pwl(0 0 {4.5*tf} 0 {4.5*tf+2n} {vdd})

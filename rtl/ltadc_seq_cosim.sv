@@ -2,13 +2,15 @@
 // bit past 31, so the sequencer meets the circuit through one input vector and two output
 // vectors; the Makefile checks the order that vlnggen reads them in.
 
-module ltadc_seq_cosim (
+module ltadc_seq_cosim #(
+  parameter int HOLDOFF_CYCLES = 80
+) (
   input  logic [5:0]  din,
   output logic [25:0] ctrl,
   output logic [10:0] code
 );
 
-  ltadc_seq sequencer (
+  ltadc_seq #(.HOLDOFF_CYCLES(HOLDOFF_CYCLES)) sequencer (
     .clk            (din[0]),
     .rst_n          (din[1]),
     .start          (din[2]),
