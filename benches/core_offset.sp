@@ -4,6 +4,10 @@ ltadc_core input-referred offsets of paths A and B and their difference, DC and 
 .option sparse reltol=1e-5 abstol=1e-12 vntol=1e-8
 .param thold=50n
 
+* Starting guesses for the bias lines, from the fast-mode operating point at tt. The 10 Mohm of
+* the IBIAS pin leaves Newton's first try without them to fail at every operating point.
+.nodeset v(ibias)=0.64 v(pbias)=0.55 v(pcas)=0.54 v(pfol)=0.75
+
 * supplies and bias
 VDDS vdd_src 0 {vdd}
 RDD vdd_src vdd 1
