@@ -1,0 +1,177 @@
+* Both coarse DACs of the transfer benches at the clock period tclk; slow = 1 names the figures
+* of the slow-mode run.
+.param t0=2e-6 edge=1e-9
+.option reltol=1e-5 abstol=1e-14 vntol=1e-8
+.param vin0=0.3123 vin1=-0.6047
+.param tret={t0+11.5*tclk} tend={t0+20*tclk}
+.csparam tclk={tclk}
+.csparam t0={t0}
+.csparam tend={tend}
+.csparam vin0={vin0}
+.csparam vin1={vin1}
+.csparam vsupply={vdd}
+.csparam vrefp_c={vrefp}
+.csparam vrefn_c={vrefn}
+.csparam vcm_c={vcm}
+
+* supplies
+VDDA0 vdda0 0 {vdd}
+VDDB0 vddb0 0 {vdd}
+VDDA1 vdda1 0 {vdd}
+VDDB1 vddb1 0 {vdd}
+
+* references, one set for each pair of arrays
+VRP0 vrp0_src 0 {vrefp}
+RRP0 vrp0_src vrefp0 100
+VRN0 vrn0_src 0 {vrefn}
+RRN0 vrn0_src vrefn0 100
+VCM0 vcm0_src 0 {vcm}
+RCM0 vcm0_src vcm0 1k
+VRP1 vrp1_src 0 {vrefp}
+RRP1 vrp1_src vrefp1 100
+VRN1 vrn1_src 0 {vrefn}
+RRN1 vrn1_src vrefn1 100
+VCM1 vcm1_src 0 {vcm}
+RCM1 vcm1_src vcm1 1k
+
+* inputs
+VIP0 vip0_src 0 {vcm+vin0/2}
+RIP0 vip0_src vinp0 1k
+VIN0 vin0_src 0 {vcm-vin0/2}
+RIN0 vin0_src vinn0 1k
+VIP1 vip1_src 0 {vcm+vin1/2}
+RIP1 vip1_src vinp1 1k
+VIN1 vin1_src 0 {vcm-vin1/2}
+RIN1 vin1_src vinn1 1k
+
+* phases and steps
+VRST rst 0 pwl(0 {vdd} {t0} {vdd} {t0+edge} 0 {tret} 0 {tret+edge} {vdd})
+VTRK trk 0 pwl(0 {vdd} {t0+0.5*tclk} {vdd} {t0+0.5*tclk+edge} 0 {tret} 0 {tret+edge} {vdd})
+VS1 s1 0 pwl(0 0 {t0+1.5*tclk} 0 {t0+1.5*tclk+edge} {vdd} {tret} {vdd} {tret+edge} 0)
+VS2 s2 0 pwl(0 0 {t0+2.5*tclk} 0 {t0+2.5*tclk+edge} {vdd} {tret} {vdd} {tret+edge} 0)
+VS3 s3 0 pwl(0 0 {t0+3.5*tclk} 0 {t0+3.5*tclk+edge} {vdd} {tret} {vdd} {tret+edge} 0)
+VS4 s4 0 pwl(0 0 {t0+4.5*tclk} 0 {t0+4.5*tclk+edge} {vdd} {tret} {vdd} {tret+edge} 0)
+VS5 s5 0 pwl(0 0 {t0+5.5*tclk} 0 {t0+5.5*tclk+edge} {vdd} {tret} {vdd} {tret+edge} 0)
+VS6 s6 0 pwl(0 0 {t0+6.5*tclk} 0 {t0+6.5*tclk+edge} {vdd} {tret} {vdd} {tret+edge} 0)
+
+* first input: UP1 DN2 UP3 DN4 DN5, no DN6
+XA0 vinp0 vinn0 vrefp0 vrefn0 vcm0 ta0_p ta0_n trk rst s1 0 s3 0 0 0 s2 0 s4 s5 0 0 vdda0 0 ltadc_cdac
+XB0 vinp0 vinn0 vrefp0 vrefn0 vcm0 tb0_p tb0_n trk rst s1 0 s3 0 0 0 s2 0 s4 s5 0 s6 vddb0 0 ltadc_cdac
+
+* second input: DN1 DN2 UP3 UP4 DN5 DN6
+XA1 vinp1 vinn1 vrefp1 vrefn1 vcm1 ta1_p ta1_n trk rst 0 0 s3 s4 0 s1 s2 0 0 s5 s6 0 vdda1 0 ltadc_cdac
+XB1 vinp1 vinn1 vrefp1 vrefn1 vcm1 tb1_p tb1_n trk rst 0 0 s3 s4 0 s1 s2 0 0 s5 s6 s6 vddb1 0 ltadc_cdac
+
+.control
+set num_threads=1
+save v(ta0_p) v(ta0_n) v(tb0_p) v(tb0_n) v(ta1_p) v(ta1_n) v(tb1_p) v(tb1_n) i(vddb0) i(vrp0) i(vrn0)
+let lsb = 2/1024
+let weight = vector(6)
+let weight[0] = 0.5
+let weight[1] = 0.25
+let weight[2] = 0.125
+let weight[3] = 0.0625
+let weight[4] = 0.03125
+let weight[5] = 0.03125
+let dir0 = vector(6)*0
+let dir0[0] = 1
+let dir0[1] = -1
+let dir0[2] = 1
+let dir0[3] = -1
+let dir0[4] = -1
+let dir1 = vector(6)*0
+let dir1[0] = -1
+let dir1[1] = -1
+let dir1[2] = 1
+let dir1[3] = 1
+let dir1[4] = -1
+let dir1[5] = -1
+
+* DAC value before each decision (seven decisions, the last after step 6)
+let dac0 = vector(7)*0
+let dac1 = vector(7)*0
+let k = 1
+while k < 7
+  let dac0[k] = dac0[k-1] + dir0[k-1]*weight[k-1]
+  let dac1[k] = dac1[k-1] + dir1[k-1]*weight[k-1]
+  let k = k + 1
+end
+let dacb0 = dac0
+let dacb1 = dac1
+let dacb0[6] = dac0[6] + 0.03125
+let dacb1[6] = dac1[6] + 0.03125
+let worst_step = 0
+let worst_resid = 0
+
+* Between tclk/100 and tclk/20 as the largest step, no printed figure moved by more than
+* 3e-4 LSB at tt, and the run took 40% less CPU.
+let tmax = tclk/20
+tran 0.1n $&tend 0 $&tmax
+
+let vda0 = vector(7)
+let vdb0 = vector(7)
+let vda1 = vector(7)
+let vdb1 = vector(7)
+let k = 0
+while k < 7
+  let tk = t0 + (k + 1)*tclk - 2e-9
+  meas tran pa0 find v(ta0_p) at=$&tk
+  meas tran na0 find v(ta0_n) at=$&tk
+  meas tran pb0 find v(tb0_p) at=$&tk
+  meas tran nb0 find v(tb0_n) at=$&tk
+  meas tran pa1 find v(ta1_p) at=$&tk
+  meas tran na1 find v(ta1_n) at=$&tk
+  meas tran pb1 find v(tb1_p) at=$&tk
+  meas tran nb1 find v(tb1_n) at=$&tk
+  let vda0[k] = pa0 - na0
+  let vdb0[k] = pb0 - nb0
+  let vda1[k] = pa1 - na1
+  let vdb1[k] = pb1 - nb1
+  let k = k + 1
+end
+
+* attenuation from step 1, errors against a_eff*(DAC - vin)
+let aeff = (vda0[1] - vda0[0])/(dac0[1] - dac0[0])
+let err_a0 = (vda0/aeff - (dac0 - vin0))/lsb
+let err_b0 = (vdb0/aeff - (dacb0 - vin0))/lsb
+let err_a1 = (vda1/aeff - (dac1 - vin1))/lsb
+let err_b1 = (vdb1/aeff - (dacb1 - vin1))/lsb
+let step_err = vecmax(abs(err_a0 - err_a0[0]))
+let step_err = vecmax(step_err, vecmax(abs(err_b0 - err_b0[0])))
+let step_err = vecmax(step_err, vecmax(abs(err_a1 - err_a1[0])))
+let step_err = vecmax(step_err, vecmax(abs(err_b1 - err_b1[0])))
+let resid = vecmax(abs(err_a0[6]), abs(err_b0[6]))
+let resid = vecmax(resid, vecmax(abs(err_a1[6]), abs(err_b1[6])))
+let offset0 = err_a0[0]
+let offset1 = err_a1[0]
+let inj_dep = abs(offset1 - offset0)
+let aux_step = (vdb0[6] - vda0[6])/aeff*1e3
+let cm_shift = ((pa0 + na0)/2 - vcm_c)*1e3
+print dac0 vda0 vdb0 err_a0 err_b0
+print dac1 vda1 vdb1 err_a1 err_b1
+
+let t1 = t0 + 20*tclk
+meas tran idd avg i(vddb0) from=$&t0 to=$&t1
+meas tran irp avg i(vrp0) from=$&t0 to=$&t1
+meas tran irn avg i(vrn0) from=$&t0 to=$&t1
+let p_drv = -idd*vsupply*1e6
+let p_ref = -(irp*vrefp_c + irn*vrefn_c)*1e6/2
+
+if slow = 0
+  echo "a_eff = $&aeff"
+  echo "sample_offset_lsb = $&offset0"
+  echo "injection_signal_dependence_lsb = $&inj_dep"
+  echo "top_cm_shift_mv = $&cm_shift"
+  echo "aux_step_mv = $&aux_step"
+  echo "step_error_lsb = $&step_err"
+  echo "residue_error_lsb = $&resid"
+  echo "driver_power_uw = $&p_drv"
+  echo "reference_power_uw = $&p_ref"
+else
+  echo "a_eff_slow = $&aeff"
+  echo "step_error_slow_lsb = $&step_err"
+  echo "residue_error_slow_lsb = $&resid"
+  echo "driver_power_slow_uw = $&p_drv"
+  echo "reference_power_slow_uw = $&p_ref"
+end
+.endc
