@@ -129,9 +129,10 @@ converter's power is the average over whole conversions of the VDD, VREFP, VREFN
 currents times their voltages, plus IBIAS times VDD. The code error, the fit error and the model
 agreement are judged on the converter as the specification asks; the model's codes differ from
 the transistor codes by 1 LSB only at -0.412 V, where the transistor converter reads 300 against
-the model's 301 (ideal 301). That input sits 0.06 LSB above a transition, and the transistor
-benches run at ngspice's default relative tolerance of 1e-3, which moves that code by 1 LSB
-(at 1e-4 the transistors read 301).
+the model's 301 (ideal 301). That input sits 0.06 LSB above a transition. The held rails of
+that conversion give an analog code of 301.02 at ngspice's default relative tolerance of 1e-3
+and at 1e-4 alike, so it is the transistor converter's fine search that loses the code there
+(scratch runs of the first two conversions of ``dc_fast`` at tt, extracted core).
 
 Linearity and dynamic performance
 ---------------------------------

@@ -105,14 +105,18 @@ bench or run that covers the row today, or says plainly that it is not covered y
        timestep from the slow clock and run each clock only while it is selected, the
        slow-mode benches set a 10 pA current tolerance, the core's DC offsets come from two
        points, the converter's twelve long transistor runs (the model's own conversions among
-       them) each get a job slot, the model's planted fault aims at ``model_dnl`` (ten
-       characterisations of about a minute each, no transistor conversions), and ``.ci/run``
-       prints its wall and CPU time.
+       them) each get a job slot, and ``.ci/run`` prints its wall and CPU time. The DC benches
+       run a sequencer built with a 4-cycle reset hold-off, the model's planted fault aims at
+       the nominal row ``model_dnl_nominal`` (three characterisations, no transistor
+       conversions), the CDAC transfer bench is split by speed so that its fault reruns only
+       the fast half, and ``core_offset`` starts its operating points from guesses for the
+       bias lines.
      - The times that ``.ci/run`` prints. Before the model: 22 min 21 s of wall time and
        140 min 34 s of CPU on 8 cores (clean clone of commit b067534), and 72 min 39 s and
        135 min 30 s pinned to two cores (commit 05800ee). With the model, its own transistor
        conversions, its mismatch samples and the sequencer's flow: 30 min 1 s and 207 min 29 s
-       (commit 8a3b47a) and 30 min 8 s and 211 min 6 s (commit 8586287), over the budget. The
+       (commit 8a3b47a) and 30 min 8 s and 211 min 6 s (commit 8586287), over the budget.
+       After the cuts above: 29 min 2 s and 186 min 34 s (commit 865010e), still over. The
        overrun is open as ``ci_time``.
    * - R11
      - The DNL roll-up added per-sample constants (A/B offset difference, compression) in

@@ -35,7 +35,12 @@ Sub-LSB transfer errors that were simulator noise
    1e-4 the run took 886 s of CPU against 522 s, and the input at -0.412 V read code 300
    against 301 (ideal 301). The other five codes were equal, and the fit error was 0.39 LSB
    against 0.34 LSB. The converter benches stay at 1e-3 to fit CI's time, so their codes can be
-   1 LSB off from a tighter run.
+   1 LSB off from a tighter run. With the extracted core, the first two conversions of
+   ``dc_fast`` at tt (scratch runs of the deck that ``signoff sim`` wrote at commit f61efb1,
+   held rails read between the fall of cycle 11 and the rise of cycle 12) give analog codes of
+   25.511 and 301.018 at 1e-3, and 25.592 and 301.023 at 1e-4 (ideal 25.600 and 301.056). The
+   input at -0.412 V reads 300 at both tolerances, so there it is the fine search that loses
+   the code, not the tolerance.
 
 Comparators and fine DAC
 ------------------------
@@ -190,6 +195,15 @@ Converter benches ran for hours
    configuration selects KLU, which cut the matrix time by a factor of three, and the coarse
    and fine DACs were rebuilt with shared break-before-make timing (753 MOSFETs in all). The
    three converter benches at tt now take under 8 minutes together.
+
+Device bypass moved the held residues
+   With ``.options bypass=1`` ngspice skips a device's evaluation while its terminal voltages
+   stay within tolerance. On the first two conversions of ``dc_fast`` at tt (the scratch runs
+   of the entry above) it cut the analysis time from 195 to 148 s, but the held residue Ra of
+   the first conversion moved from 76.8 to 95.0 mV, its analog code from 25.51 to 27.00 and its
+   code from 25 to 26, and the second conversion read 301 with an analog code of 300.96. With
+   ``reltol=1e-4`` as well, the first analog code still moved from 25.59 to 25.98. Bypass is
+   not used.
 
 Offset bench took minutes a sample on the extracted core
    With the extracted core, several mismatch samples of ``core_offset`` ran for more than four
@@ -367,3 +381,34 @@ Continuous integration over its time budget (open)
    (``trtol=14``, 185 s) and Gear integration (223 s); neither helped. Giving the core's
    configuration two job slots instead of eight, so that fewer simulations share the cores,
    did not help either (commit 8586287: 30 min 8 s and 211 min 6 s). Not fixed.
+
+   A second round cut work that the figures do not need. Each change was measured with
+   ``signoff sim`` at one corner, or on scratch copies of the decks it wrote:
+
+   * The DC benches spent 80 cycles in the sequencer's reset hold-off. They now run a sequencer
+     built with a 4-cycle hold-off (``make seq`` builds both). ``dc_slow`` starts from a
+     slow-mode operating point and needs none. ``dc_fast`` does, because the sequencer's speed
+     register is zero at the operating point, so the bias starts in slow mode and turns fast
+     at reset. Its clock stops after reset, so the bias lines still get 83 cycles before the
+     first sample. At tt ``dc_fast`` fell from 15,206 to 13,596 time points (649 to 613 s of
+     CPU) and ``dc_slow`` from 16,238 to 14,276 (611 to 590 s). Every code of both benches is
+     unchanged at the three corners.
+   * The model's planted fault reran the ten mismatch samples, about 80 s of CPU each. It now
+     fails a new own row, ``model_dnl_nominal``, the model's DNL without mismatch at every
+     corner, which reads 0.010 to 0.021 LSB and, with the fault in place, a DNL of 1 with 252
+     missing codes at tt.
+   * ``cdac_transfer`` ran both speeds in one deck (147 s at tt), and the auxiliary-phase fault
+     repeated it at three corners. The slow half is now ``cdac_transfer_slow``, and both take
+     a twentieth of the clock period as their largest step instead of a hundredth (about 56 s
+     each). No printed figure moved by more than 3e-4 LSB at tt.
+   * Every operating point of ``core_offset`` went through gmin stepping. Starting guesses for
+     the four bias lines cut a run at tt from 16.1 to 9.8 s of analysis, and over tt and the
+     20 samples no printed value moved by more than 1.4 nV.
+
+   Device bypass (entry above) and a Newton limit of 40 iterations a time point instead of 10
+   were tried as well. The limit left the 3,366 accepted and 688 rejected time points of a
+   one-conversion cut of ``dc_fast`` unchanged. ``.ci/run`` on a clean clone of commit
+   865010e then took 29 min 2 s of wall time and 186 min 34 s of CPU, against 27 min 40 s and
+   196 min 40 s for commit 642da18. By their run times the twelve converter runs take about
+   three quarters of it, and a conversion costs about 2,000 time points whatever the bench, because the
+   amplifiers settle after every comparator clock and every DAC step. Still open.
