@@ -4,8 +4,8 @@ PYTHON ?= python3
 SEQ_SO := build/seq/ltadc_seq.so
 RTL := rtl/ltadc_seq.sv rtl/ltadc_seq_cosim.sv
 
-# The DC benches start from a settled operating point and wait for the bias themselves, so
-# they take a sequencer built with a short reset hold-off. function keeps the product's 80.
+# The DC benches let the bias settle before their first conversion themselves, so they take a
+# sequencer built with a short reset hold-off. function keeps the product's 80 cycles.
 SEQ_SHORT_SO := build/seq_short/ltadc_seq_short.so
 SHORT_HOLDOFF_CYCLES := 4
 
