@@ -82,10 +82,11 @@ clocks of the pin table at every corner. Min and max are taken over the three co
 row says otherwise. The view column says what was simulated: "transistors" is the schematic of
 every block with the core extracted from its layout (capacitance only), "extracted" is the core
 alone as extracted, and "model" is the real-number model with parameters from block simulations
-of that corner or sample. Every figure comes from the CI run of commit 8a3b47a (``.ci/run`` on
+of that corner or sample. Every figure comes from the CI run of commit a934dd7 (``.ci/run`` on
 a clean clone with an empty HOME, ``signoff run signoff/adc.toml``) unless the row names another
-run. The nominal run is ``signoff sim signoff/adc.toml model_mismatch --samples 0`` at the same
-commit. The spectrum run is ``make model-spectrum`` (``sweeps/model_spectrum.toml``) at commit
+run, and the CI run of commit 8a3b47a gave the same figures. The nominal rows come from the
+same run's ``model_mismatch`` runs without mismatch, which the row ``model_dnl_nominal``
+judges. The spectrum run is ``make model-spectrum`` (``sweeps/model_spectrum.toml``) at commit
 9b3498d, which runs the same characterisation and model as ``model`` in both speeds
 without the transistor conversions.
 
@@ -232,8 +233,8 @@ These items are open in ``signoff/pending`` and are written down there with thei
 - At ss_cold in fast mode the held rails keep 0.56% of the previous conversion against the 0.3%
   target. The model carries it as its hold memory.
 - The model's DAC weights are measured in fast mode only.
-- The continuous-integration run takes about 30 min of wall time and 207 to 211 min of CPU on
-  8 cores, over its 30-minute and 180 CPU-minute budget.
+- The continuous-integration run takes about 28 min of wall time and 189 min of CPU on 8 cores,
+  over its 180 CPU-minute budget.
 - The coarse DACs, the fine DAC, the comparators and the bias are not drawn, and the sequencer's
   flow checks routing, antennas and timing but not LVS. Its timing uses one nominal RC corner
   at both library corners.

@@ -116,8 +116,9 @@ bench or run that covers the row today, or says plainly that it is not covered y
        135 min 30 s pinned to two cores (commit 05800ee). With the model, its own transistor
        conversions, its mismatch samples and the sequencer's flow: 30 min 1 s and 207 min 29 s
        (commit 8a3b47a) and 30 min 8 s and 211 min 6 s (commit 8586287), over the budget.
-       After the cuts above: 29 min 2 s and 186 min 34 s (commit 865010e), still over. The
-       overrun is open as ``ci_time``.
+       After the cuts above: 29 min 2 s and 186 min 34 s (commit 865010e), and 28 min 1 s and
+       188 min 38 s with the CDAC step rows (commit a934dd7), still over. The overrun is open
+       as ``ci_time``.
    * - R11
      - The DNL roll-up added per-sample constants (A/B offset difference, compression) in
        quadrature, though they repeat at every coarse transition of a sample.

@@ -400,15 +400,18 @@ Continuous integration over its time budget (open)
    * ``cdac_transfer`` ran both speeds in one deck (147 s at tt), and the auxiliary-phase fault
      repeated it at three corners. The slow half is now ``cdac_transfer_slow``, and both take
      a twentieth of the clock period as their largest step instead of a hundredth (about 56 s
-     each). No printed figure moved by more than 3e-4 LSB at tt.
+     each at tt). No printed figure moved by more than 3e-4 LSB at tt.
    * Every operating point of ``core_offset`` went through gmin stepping. Starting guesses for
      the four bias lines cut a run at tt from 16.1 to 9.8 s of analysis, and over tt and the
      20 samples no printed value moved by more than 1.4 nV.
 
-   Device bypass (entry above) and a Newton limit of 40 iterations a time point instead of 10
+   Device bypass (``Device bypass moved the held residues`` above) and a Newton limit of 40 iterations a time point instead of 10
    were tried as well. The limit left the 3,366 accepted and 688 rejected time points of a
    one-conversion cut of ``dc_fast`` unchanged. ``.ci/run`` on a clean clone of commit
    865010e then took 29 min 2 s of wall time and 186 min 34 s of CPU, against 27 min 40 s and
-   196 min 40 s for commit 642da18. By their run times the twelve converter runs take about
-   three quarters of it, and a conversion costs about 2,000 time points whatever the bench, because the
-   amplifiers settle after every comparator clock and every DAC step. Still open.
+   196 min 40 s for commit 642da18. Two rows on the coarse DACs' steps then brought the slow
+   transfer bench back into CI, because signoff runs no bench that no row uses, and the run of
+   commit a934dd7 took 28 min 1 s and 188 min 38 s. By their run times the twelve converter
+   runs take about three quarters of it, and a conversion costs about 2,000 time points in
+   every bench, because the amplifiers settle after every comparator clock and every DAC
+   step. Still open.

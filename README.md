@@ -22,7 +22,7 @@ offset difference between the two paths reaches the code.
 
 ## Results
 
-The figures below come from one run of `.ci/run` on a clean clone of commit 8a3b47a with an
+The figures below come from one run of `.ci/run` on a clean clone of commit a934dd7 with an
 empty HOME (`signoff run signoff/core.toml` and `signoff/adc.toml`, figures in
 `build/signoff/*/spec/values.csv` and in each run's log). Both configurations end with
 `SIGNOFF PASS`. The transistor benches simulate the schematics of the coarse DACs, comparators,
@@ -45,6 +45,7 @@ and ff_hot (1.98 V, 85 C).
 | model_agreement | model against transistor codes, six DC inputs | model, transistors | at most 2 LSB | 1 | 1 | 1 | met |
 | model_dnl | worst DNL of 10 samples, both speeds | model | at most 0.9 LSB | 0.596 | | | met |
 | model_missing_codes | missing codes, 10 samples, both speeds | model | 0 | 0 | | | met |
+| model_dnl_nominal (own row) | DNL without mismatch, both speeds | model | at most 0.1 LSB | 0.015 | 0.021 | 0.010 | met |
 | power_fast | power at 200 kS/s | transistors | at most 100 uW | 70.1 | 60.3 | 84.9 | met (judged at tt) |
 | power_slow | power at 20 kS/s | transistors | at most 16 uW | 10.2 | 8.7 | 16.7 | met (judged at tt) |
 | power_slow_stretch | power at 20 kS/s | transistors | at most 10 uW | 10.2 | | | missed (stretch) |
@@ -54,6 +55,8 @@ and ff_hot (1.98 V, 85 C).
 | logic_hold_slack | worst hold slack, same | routed netlist | at least 0 ns | 0.216 | | | met |
 | logic_route | detailed-route and antenna violations | routed layout | 0 | 0 | | | met |
 | cdac_aux_step (own row) | step between the residues of CDAC B and A | schematic | 30.6 to 31.9 mV | 31.25 | 31.25 | 31.25 | met |
+| cdac_steps_fast (own row) | largest coarse-step error of both DACs, fast | schematic | at most 0.1 LSB | 0.0002 | 0.0002 | 0.0001 | met |
+| cdac_steps_slow (own row) | largest coarse-step error of both DACs, slow | schematic | at most 0.1 LSB | 0.0003 | 0.0002 | 0.0004 | met |
 
 The Schreier figure of merit, SNDR + 10 log10((fs/2)/P), taken from the model's SNDR at tt and
 the converter's power at tt (sequencer excluded), is 152.0 dB in fast mode (60.44 dB, 70.1 uW,
@@ -61,20 +64,23 @@ this run) and 150.5 dB in slow mode (60.57 dB from `make model-spectrum` at comm
 9b3498d, 10.2 uW from this run).
 
 The model's codes differ from the transistors' by 1 LSB at -0.412 V at every corner, where the
-transistor benches read 300 and the model 301 (the ideal code). The transistor benches run at
-ngspice's default relative tolerance, which moves that code by 1 LSB. Both configurations ran
-their planted faults and caught them: the sequencer's register pair without reset
+transistor benches read 300 and the model 301 (the ideal code). That input lies 0.06 LSB above
+the transition, and the held rails of the transistor conversion give an analog code of 301.02
+at a relative tolerance of 1e-3 and of 1e-4 alike, so the transistor converter's fine search
+loses the code there (scratch runs at tt, recorded in `doc/failures.rst`). Both configurations
+ran their planted faults and caught them: the sequencer's register pair without reset
 (`logic_reset`), the auxiliary unit of the coarse DAC on the wrong phase (`cdac_aux_step`), the
-auxiliary unit drawn as two units (`model_dnl`, through the model's measured DAC weights), and
-the B- hold switch drawn on the B+ path (LVS of the core).
+auxiliary unit drawn as two units (`model_dnl_nominal`, through the model's measured DAC
+weights), and the B- hold switch drawn on the B+ path (LVS of the core).
 
-That run took 30 min 1 s of wall time and 207 min 29 s of CPU on 8 cores, over the budget of
-30 minutes and 180 CPU minutes. A second run on a clean clone of commit 8586287, which changes
-the folder of the model's parameters, the job slots of `.ci/run` and documents, gave the same
-figures and ended with `SIGNOFF PASS` for both configurations in 30 min 8 s and 211 min 6 s. The model's own transistor conversions at three corners add
-about 35 CPU minutes to the 134 of the previous CI run, and its mismatch samples and their
-planted fault about 20 more, by the run times of that CI. The overrun stands as `ci_time` in
-`signoff/pending`.
+That run took 28 min 1 s of wall time and 188 min 38 s of CPU on 8 cores, over the budget of
+180 CPU minutes (the run of commit 865010e, without the two CDAC step rows, took 29 min 2 s and
+186 min 34 s). The DC benches run a sequencer built with a 4-cycle reset hold-off, the model's
+planted fault reruns three nominal characterisations instead of ten mismatch samples, the CDAC
+transfer bench is split by speed with a longer largest step, and `core_offset` starts from
+guesses for the bias lines. Together these took about 10 CPU minutes off the 196 min 40 s of
+commit 642da18. By their run times the twelve converter runs take about three quarters of the
+CPU, and the overrun stands as `ci_time` in `signoff/pending`.
 
 `signoff/core.toml` signs off the drawn core on its own: DRC in both decks, LVS, extraction,
 `core_offset` at the three corners and over the 20 samples, and the planted layout slip. The
