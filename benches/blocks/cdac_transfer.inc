@@ -104,7 +104,7 @@ let worst_step = 0
 let worst_resid = 0
 
 * Between tclk/100 and tclk/20 as the largest step, no printed figure moved by more than
-* 3e-4 LSB at tt, and the run took 40% less CPU.
+* 3e-4 LSB at tt, and the runs took a third (slow) to 40% (fast) less CPU.
 let tmax = tclk/20
 tran 0.1n $&tend 0 $&tmax
 
