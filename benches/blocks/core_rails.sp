@@ -3,6 +3,9 @@ ltadc_core rails driving the fine DAC through a fine search, fast
 .param res=20m
 .param edge=1n
 
+* The held rails of the two runs differ by 0.5 mV at the default tolerance of 1e-3.
+.option reltol=1e-5 abstol=1e-14 vntol=1e-8
+
 * supplies and bias
 VDDS vdd_src 0 {vdd}
 RDD vdd_src vdd 1
