@@ -74,8 +74,15 @@ XLN OUTN VSS FAST FAST_B VDD VSS ltadc_core_load w=0.69 l=430
 
 * Hold switch. An outlying output reaches 1.0 V at ss_cold, where a standard PMOS barely
 * conducts and the follower gate recovered through it at 0.15 V/us, so the PMOS half is LVT.
-XSN OUT TRK HOLD VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XSP OUT TRK_B HOLD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* The amplifier tracks the next input during the fine search. Through a single gate about 0.14%
+* of its swing reached the hold node, so each half is two gates in series, and while holding
+* their middle node sits on the rail rather than a supply, which keeps the inner gates from
+* leaking off the hold node.
+XSN1 OUT TRK MID VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ two in series add a few kohm to 225 kohm
+XSN2 MID TRK HOLD VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSP1 OUT TRK_B MID VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSP2 MID TRK_B HOLD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSM MID TRK RAIL VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as the hold PMOS; 1.2 V of drive, little charge to carry
 
 * The follower gates (about 0.45 pF) are the hold capacitance. A MIM unit beside them only
 * lengthened the hold time constant, which already reaches 145 ns at ss_cold.

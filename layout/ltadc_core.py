@@ -153,15 +153,18 @@ def build_bands(layout):
 
     # Hold switches, followers and follower sources. Both hold switches sit at the left end of
     # the follower array, so that every hold node is one short track in the channel above and
-    # the outputs reach them straight from the spines.
-    islands = [Island("nfet_01v8", SWITCH_W, SWITCH_L, ["TRK"], [f"O{p}", f"HOLD_{p}"]) for p in PATHS]
+    # the outputs reach them straight from the spines. Each switch is two gates on one island,
+    # with the middle strip pulled to the rail while holding.
+    islands = [Island("nfet_01v8", SWITCH_W, SWITCH_L, ["TRK", "TRK"], [f"O{p}", f"MID_{p}", f"HOLD_{p}"]) for p in PATHS]
     nhold = mos_band(layout, "nhold", islands, "VSS", "up")
     followers = []
     for slot, p in enumerate(centroid_order(24)):
         strips = ["VSS", f"R{p}"] if (slot // 4) % 2 == 0 else [f"R{p}", "VSS"]
         followers.append(Island("pfet_01v8_lvt", FOLLOWER_W, FOLLOWER_L, [f"HOLD_{p}"], strips))
     spare = dummy_island("pfet_01v8_lvt", FOLLOWER_W, FOLLOWER_L, "VDD")
-    islands = [Island("pfet_01v8_lvt", HOLD_SP_W, HOLD_SP_L, ["TRKH_B"], [f"O{p}", f"HOLD_{p}"]) for p in PATHS]
+    islands = [Island("pfet_01v8_lvt", HOLD_SP_W, HOLD_SP_L, ["TRKH_B", "TRKH_B"], [f"O{p}", f"MID_{p}", f"HOLD_{p}"])
+               for p in PATHS]
+    islands += [Island("pfet_01v8_lvt", HOLD_SP_W, HOLD_SP_L, ["TRK"], [f"MID_{p}", f"R{p}"]) for p in PATHS]
     follower = mos_band(layout, "follower", islands + [spare] + followers + [spare], "VDD", "up")
     islands = [Island("pfet_01v8", SOURCE_W, SOURCE_L, ["PFOL", "PFOL"], ["VDD", f"R{p}", "VDD"])
                for p in centroid_order(8)]
