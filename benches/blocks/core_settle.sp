@@ -5,6 +5,9 @@ ltadc_core tracking time constant and recovery from a saturating coarse search, 
 .param edge=1n
 .csparam vsup={vdd}
 
+* At the default tolerance of 1e-3 the held rails of the two runs differed by about 1 mV.
+.option reltol=1e-5 abstol=1e-14 vntol=1e-8
+
 * supplies and bias
 VDDS vdd_src 0 {vdd}
 RDD vdd_src vdd 1
