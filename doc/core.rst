@@ -46,8 +46,10 @@ tail                  nfet_01v8 26/12                     3.6 uA fast, 0.45 uA s
 folding source        8 x pfet_01v8 42/14, switched       gm/I near 5/V in both speeds
 cascode               pfet_01v8_lvt 10/1                  headroom under the fold node
 load                  8 x res_high_po 0.69/430, switched  225 kohm fast, 1.8 Mohm slow at tt
-hold switch           nfet_01v8 2/0.15, pfet_01v8_lvt     conducts up to 1.0 V at ss_cold
-                      2/0.35
+hold switch           2 x nfet_01v8 2/0.15 and            conducts up to 1.0 V at ss_cold;
+                      2 x pfet_01v8_lvt 2/0.35 in         the middle node keeps the
+                      series, middle to the rail by       amplifier's swing off the hold
+                      pfet_01v8_lvt 2/0.35                node
 follower              3 x pfet_01v8_lvt 60/2              360 um2, weak inversion
 follower source       pfet_01v8 96/4                      3 uA fast
 PBIAS diode (bias)    8 x pfet_01v8 32/14, switched,      3 uA fast, so the gate line settles
@@ -125,7 +127,9 @@ Gain and block benches
 ----------------------
 
 These figures are from ``signoff sim sweeps/blocks.toml BENCH --corner tt,ss_cold,ff_hot
---samples 0 -D worker=core``, on the schematic. The gain is measured at the rails.
+--samples 0 -D worker=core``, on the schematic. The gain is measured at the rails. The rows of
+``core_settle`` and ``core_rails`` were run again with ``-D worker=fine`` at commit de5eb1b, with
+the two-gate hold switches and both benches at ``reltol`` 1e-5 (see the design failures).
 
 ==========================================  ========  ========  ========
 figure                                      tt        ss_cold   ff_hot
@@ -135,15 +139,15 @@ gain slow (core_offset, gain_a_slow)        8.35      10.26     6.54
 interp_err_lsb fast (core_transfer)         0.193     0.201     0.144
 interp_err_slow_lsb (core_transfer)         0.234     0.315     0.169
 rail common mode fast, V (core_transfer)    1.09      1.23      0.93
-hold time constant fast, ns (core_settle)   119       146       96
-hold time constant slow, ns (core_settle)   1007      1226      815
-hold_err_lsb fast (core_settle)             0.029     0.058     0.027
-hold_err_slow_lsb (core_settle)             0.0005    0.0015    0.0013
-rail_err_lsb (core_rails)                   0.098     0.008     0.030
+hold time constant fast, ns (core_settle)   121       148       98
+hold time constant slow, ns (core_settle)   1022      1241      830
+hold_err_lsb fast (core_settle)             0.029     0.084     0.033
+hold_err_slow_lsb (core_settle)             0.0002    0.0022    0.0008
+rail_err_lsb (core_rails)                   0.004     0.011     0.004
 err_to_fast_pct (bias_settle)               1.20      1.16      1.19
 err_to_slow_pct (bias_settle)               -0.07     -0.05     -0.09
 core and bias power fast, uW (core_settle)  61.7      52.2      71.5
-core and bias power slow, uW (core_settle)  9.56      8.10      11.18
+core and bias power slow, uW (core_settle)  9.56      8.10      11.19
 ==========================================  ========  ========  ========
 
 Open points:
@@ -152,11 +156,6 @@ Open points:
   is the pair's own compression, since the amplifier outputs show the same figure as the rails.
   A little degeneration in slow mode alone would fix it. Slow mode has some offset margin for
   that.
-- ``core_rails`` reads 0.098 LSB at tt against the fine DAC's 0.05 LSB share, while ss_cold
-  and ff_hot read 0.008 and 0.030 (first cut 0.014 to 0.044). The error is nearly the same at
-  all six codes, so it looks like a shift rather than a kick that has not settled yet. Releasing
-  FP/FN earlier did not change it, and neither did a MIM unit on the hold node or a
-  standard-threshold hold switch. The cause is still open.
 - The core and bias draw 10.7 uW more in fast mode and 1.3 uW more in slow mode than in the
   first cut (core_settle, tt). Of this, 7.2 uW goes to the followers (3 uA instead of 2 uA) and
   3.6 uW to the PBIAS diode.
@@ -186,9 +185,10 @@ folding sources             two mirrored rows of 16 segments (segments 1 to 4 ab
 cascodes and PMOS switches  8 cascode islands in the same order with dummies, then the fold and load
                             switches and the PMOS halves of the inverters
 hold channel                one track per hold node, all four over the same span
-rails                       the NMOS and LVT PMOS hold switches, then 24 follower fingers (30/2, six a
-                            rail) in groups of four that reverse every group, then the follower
-                            sources in common-centroid order, each array with dummies
+rails                       the NMOS and LVT PMOS hold switches (two gates an island) and the LVT
+                            PMOS that ties each middle node to its rail, then 24 follower fingers
+                            (30/2, six a rail) in groups of four that reverse every group, then the
+                            follower sources in common-centroid order, each array with dummies
 NMOS                        inverter halves, load switches and the two tails
 loads                       132 bars of 107.5 um (four a segment) interleaved bar by bar as AP AN BP BN
                             BN BP AN AP, with dummy bars at both edges
@@ -201,23 +201,25 @@ same neighbours. Each hold node also keeps an empty track on each side before it
 the clock lines (TRK, TRKH_B) sit behind a ground track. A tap strip lies between every two
 diffusion islands, which keeps every device within the latch-up distance of a tap.
 
-The drawn core measures 320.6 x 497.4 um (0.159 mm2), far over the plan's 0.035 mm2. The gate
+The drawn core measures 320.6 x 502.5 um (0.161 mm2), far over the plan's 0.035 mm2. The gate
 and resistor areas alone come to about 0.032 mm2, and the channel wiring with a shield beside
 every matched net takes the rest. A hand-placed layout would be much smaller.
 
 Extracted wiring
 ~~~~~~~~~~~~~~~~
 
-Wiring capacitance from ``signoff extract`` (capacitance only, in fF, total with the part to
-ground in brackets for the hold nodes):
+Wiring capacitance from the extraction that ``signoff sim signoff/adc.toml`` made at commit
+2c2eea4 (capacitance only, in fF, total with the part to ground in brackets for the hold
+nodes). The middle node is the one between the two gates of each hold switch.
 
 ========  ============  ============  ============  ============
 node      AP            AN            BP            BN
 ========  ============  ============  ============  ============
-hold      63.1 (34.6)   61.0 (33.3)   68.2 (36.3)   65.4 (35.8)
-rail      131.0         129.6         134.1         129.1
-output    127.2         128.1         126.1         125.8
-fold      339.0         336.7         344.5         341.8
+hold      65.9 (36.6)   63.8 (35.4)   71.0 (38.4)   68.5 (37.6)
+middle    30.1          29.7          31.6          31.0
+rail      149.1         147.7         152.8         146.3
+output    131.7         132.7         130.5         130.2
+fold      340.3         338.0         345.8         343.1
 ========  ============  ============  ============  ============
 
 The B hold nodes carry 3 to 5 fF more than the A ones because their tracks sit higher in the

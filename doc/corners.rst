@@ -612,6 +612,9 @@ Rails of the core driving the fine DAC
    either commit. The error is 0.002 to 0.040 LSB at six crossed corners, 0.113 LSB at
    ss_1v98_cold, and 0.098 LSB (tt), 0.008 LSB (ss_cold) and 0.030 LSB (ff_hot) at the
    sign-off corners, against the fine DAC budget of 0.05 LSB for the rails.
+   These runs used the default tolerance of 1e-3. At the sign-off corners the bench reads
+   0.004 to 0.010 LSB at 1e-5, its tolerance since commit b80d66d, so the tolerance made the
+   larger figures there. The crossed corners were not run again at 1e-5.
 
 Running the sweeps
 ------------------

@@ -195,7 +195,7 @@ other blocks are schematics with estimated wire loads and are not drawn yet.
 ==================================  ======================  ==========  =============================
 block                               size                    area        source
 ==================================  ======================  ==========  =============================
-residue-amplifier core (drawn)      320.6 x 497.4 um        0.159 mm2   ``ltadc_core.area_um2``
+residue-amplifier core (drawn)      320.6 x 502.5 um        0.161 mm2   ``ltadc_core.area_um2``
 sequencer (routed, die)             99.9 x 99.9 um          0.010 mm2   ``logic_flow``, 377 cells
 coarse DACs, fine DAC, comparators  not drawn                           plan: 0.044 mm2
 ==================================  ======================  ==========  =============================
@@ -223,11 +223,9 @@ Open items
 
 These items are open in ``signoff/pending`` and are written down there with their figures.
 
-- The core's area is 0.159 mm2 against its 0.035 mm2 budget.
+- The core's area is 0.161 mm2 against its 0.035 mm2 budget.
 - Slow-mode interpolation error of the amplifiers reads 0.315 LSB at ss_cold on the schematic
   (0.318 LSB at four crossed corners) against the 0.3 LSB budget.
-- The rails of the core settle to 0.098 LSB at tt against the fine DAC's 0.05 LSB share. The
-  cause is not found.
 - The coarse DACs' differential attenuation is 0.531 to 0.580 against the plan's 0.65, so every
   offset and noise source behind them counts about 17% more at the input than planned.
 - At ss_cold in fast mode the held rails keep 0.56% of the previous conversion against the 0.3%

@@ -150,6 +150,74 @@ Hold node recovered slowly after a saturating search
    (``hold_err_lsb`` 0.885). The PMOS half is now pfet_01v8_lvt and both halves are w = 2,
    which with the later follower change leaves 0.058 LSB.
 
+Fine search lost a code to the next input
+   At tt the input at -0.412 V read code 300 in ``dc_fast`` although its held rails gave
+   x = 301.02. The coarse DACs return to tracking at the rise of cycle 12, so during the fine
+   search the amplifiers follow the next input, and their outputs swung by up to 480 mV while
+   the rails were read. A single-gate hold switch, with its drain and source drops side by side
+   on one island (1.2 fF from OAP to its hold node in the extraction), coupled about 0.14% of
+   that swing onto the floating hold node. The held rails moved with it and came back only as
+   the top plates settled to VCM, over about a cycle. The error follows the next input, not the
+   reset or the previous sample.
+
+   Each hold switch is now two gates in series, and while holding a third LVT PMOS (2/0.35)
+   ties their middle node to the rail, so the swing reaches the hold node only through a node
+   that is held. A scratch copy of the ``dc_fast`` deck at tt (extracted core, ``reltol``
+   1e-4, inputs -0.4216, -0.4216 and -0.412 V, each applied in cycle 5 of the conversion
+   before) gave these rail errors at the first fine decision against the held rails, and the
+   shift of the apparent crossing in LSB:
+
+   =======================================  ============================  ==========================
+   conversion                               single gate (commit 3aea5df)  two gates (commit 2c2eea4)
+   =======================================  ============================  ==========================
+   first after reset, next input 0 mV away  Ra -0.05, Rb +0.04 mV         Ra -0.09, Rb +0.09 mV
+   second, next input 9.6 mV away           Ra -0.07, Rb +0.02 mV         Ra -0.10, Rb +0.10 mV
+   third (-0.412 V), next input +0.251 V    Ra -0.71, Rb -0.79 mV,        Ra -0.18, Rb -0.15 mV,
+                                            0.093 LSB                     0.021 LSB
+   codes                                    296, 296, 300                 296, 296, 301
+   =======================================  ============================  ==========================
+
+   ``signoff sim signoff/adc.toml dc_fast --corner tt`` (extracted core, default tolerance)
+   now reads code 301 at -0.412 V and a fit error of 0.345 LSB, against 300 and 0.388 LSB
+   at commit 3aea5df. At that input the critical decision is the last one, where the rails
+   were already within 0.005 LSB before the change. There the held x rose from 301.022 to
+   301.044 with the new switch's pedestal, and FP-FN at the last decision went from +0.028 mV
+   (the held rails give +0.040 mV) to +0.074 mV. The fine comparator needs a few tens of
+   microvolts, so an input within about 0.02 LSB of a fine threshold can still read 1 LSB low.
+   At ss_cold and ff_hot the same bench reads 300 and 301 at -0.412 V, with fit errors of
+   0.388 and 0.345 LSB (0.39 at both in the CI run of commit a934dd7). ``signoff run
+   signoff/core.toml`` passes at commit 2c2eea4, with an A/B offset difference of 0.005 to
+   0.012 mV without mismatch and 0.693 mV in the worst of the 20 samples (0.655 mV before).
+
+Rail settling figure that was the simulator's tolerance
+   ``core_rails`` compares FP-FN 120 ns after each plate switch of a fast search with the same
+   codes held for 2 us, and read 0.098 LSB at tt (0.008 at ss_cold, 0.030 at ff_hot) against
+   the fine DAC's 0.05 LSB share. It ran at the default ``reltol`` of 1e-3, where the held
+   rails of its two transients differed by 0.48 mV (Ra) and 0.49 mV (Rb) before the plates
+   moved, so the error was the same at every code. At the block benches' 1e-5 they agree within
+   4 uV, and the bench reads 0.004 LSB at tt, 0.010 at ss_cold and 0.007 at ff_hot (``signoff
+   sim sweeps/blocks.toml core_rails``, schematic, commit b80d66d). The bench now sets that
+   tolerance. The kick from the fine DAC itself settles well inside the 120 ns. With the
+   two-gate hold switches (commit de5eb1b) it reads 0.004, 0.011 and 0.004 LSB.
+
+Hold recovery figures that moved with the tolerance
+   ``core_settle`` also ran at the default ``reltol`` of 1e-3. With the two-gate hold switches
+   it first read 0.166 LSB of hold error at ff_hot in fast mode and 0.015 LSB at tt in slow
+   mode, against 0.027 and 0.0005 for the single gate. A scratch cut of the ff_hot run showed
+   the held rails of its two transients about 1 mV apart right after the hold opened, while the
+   rails had agreed within 0.6 mV just before. At 1e-5 both switches read the same there
+   (held Ra 0.238 and 0.243 mV apart), and the bench now sets 1e-5.
+
+   At 1e-5 (``signoff sim sweeps/blocks.toml core_settle``, schematic) the two-gate switch
+   draws the same power as the single gate, its hold time constants are about 2 ns longer
+   (120.8, 148.2 and 98.2 ns at tt, ss_cold and ff_hot), and the fast-mode hold error after a
+   saturating search goes from 0.030 to 0.029 LSB at tt, 0.058 to 0.084 LSB at ss_cold and
+   0.032 to 0.033 LSB at ff_hot. At ss_cold the middle node, which waits on the rail about
+   0.6 V above the output, hands its charge to the output when tracking starts, and the
+   amplifier's slow recovery there (the open item ``core_hold_settling``) keeps 0.4 mV more of
+   it at the end of the window. Wider series gates (4 um) left 0.077 to 0.083 LSB, so they were not
+   taken. The slow-mode figures stay under 0.003 LSB.
+
 PBIAS line settled slowly after the folding sources grew
    With the switched stacks the PBIAS line carries more gate area, and its 1 uA diode left the
    supply current 6.6% off 20 us after a change to fast mode. The diode now carries 3 uA, which
