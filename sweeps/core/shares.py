@@ -30,7 +30,7 @@ GROUPS = [
     ("sink", r"\.xk[pn]$"),
     ("load", r"\.xl[pn]\.xr\d$"),
     ("load_switch", r"\.xl[pn]\.xm"),
-    ("hold_switch", r"\.xs[np]$"),
+    ("hold_switch", r"\.xt[ab][pn]\.xs([np]\d?|m)$"),
     ("follower", r"\.xmf\d*$"),
     ("follower_source", r"\.xms$"),
 ]
