@@ -13,11 +13,11 @@ XM7 n8 GATE n7 VDD sky130_fd_pr__pfet_01v8 w={w} l={l} ad={0.29*w} as={0.29*w} p
 XM8 DRN GATE n8 VDD sky130_fd_pr__pfet_01v8 w={w} l={l} ad={0.29*w} as={0.29*w} pd={2*w+0.58} ps={2*w+0.58}
 
 * fast: n2 to DRN, VDD to n4
-XSF1 DRN FAST_B n2 VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XSF2 n4 FAST_B VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSF1 DRN FAST_B n2 VDD sky130_fd_pr__pfet_01v8 w=7 l=0.5 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ the folding sources' switches, so both stacks leak alike
+XSF2 n4 FAST_B VDD VDD sky130_fd_pr__pfet_01v8 w=7 l=0.5 ad=2.03 as=2.03 pd=14.58 ps=14.58
 
 * slow: close the chain
-XSS n5 FAST n4 VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSS n5 FAST n4 VDD sky130_fd_pr__pfet_01v8 w=7 l=0.5 ad=2.03 as=2.03 pd=14.58 ps=14.58
 .ends ltadc_bias_fold
 
 .subckt ltadc_bias IBIAS SPD PBIAS PCAS PFOL VDD VSS

@@ -34,12 +34,14 @@ XM6 n7 GATE n6 VDD sky130_fd_pr__pfet_01v8 w={w} l={l} ad={0.29*w} as={0.29*w} p
 XM7 n8 GATE n7 VDD sky130_fd_pr__pfet_01v8 w={w} l={l} ad={0.29*w} as={0.29*w} pd={2*w+0.58} ps={2*w+0.58}
 XM8 DRN GATE n8 VDD sky130_fd_pr__pfet_01v8 w={w} l={l} ad={0.29*w} as={0.29*w} pd={2*w+0.58} ps={2*w+0.58}
 
+* Speed switches. At 0.15 um an open switch leaked 1.9 nA into the 0.54 uA slow-mode source at
+* ff_hot, enough to spread A and B by 0.14 mV; at 0.5 um it leaks femtoamperes.
 * fast: n2 to DRN, VDD to n4
-XSF1 DRN FAST_B n2 VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ a few kohm against 1/gm near 40 kohm
-XSF2 n4 FAST_B VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSF1 DRN FAST_B n2 VDD sky130_fd_pr__pfet_01v8 w=7 l=0.5 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ on-resistance of the former 2/0.15, a few kohm against 1/gm near 40 kohm
+XSF2 n4 FAST_B VDD VDD sky130_fd_pr__pfet_01v8 w=7 l=0.5 ad=2.03 as=2.03 pd=14.58 ps=14.58
 
 * slow: close the chain
-XSS n5 FAST n4 VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSS n5 FAST n4 VDD sky130_fd_pr__pfet_01v8 w=7 l=0.5 ad=2.03 as=2.03 pd=14.58 ps=14.58
 .ends ltadc_core_fold
 
 .subckt ltadc_core_amp INP INN OUTP OUTN IBIAS PBIAS PCAS FAST FAST_B VDD VSS

@@ -20,6 +20,7 @@ TAIL_W, TAIL_L = 13, 12                       # two fingers: 26 um
 FOLD_W, FOLD_L = 42, 14                       # one finger a segment, eight segments a stack
 CASCODE_W, CASCODE_L = 5, 1                   # two islands a side: 10 um
 SWITCH_W, SWITCH_L = 2, 0.15
+SPEED_SWITCH_W, SPEED_SWITCH_L = 7, 0.5       # folding stacks: long, so an open switch barely leaks
 HOLD_SP_W, HOLD_SP_L = 2, 0.35
 INV_NW, INV_PW, INV_L = 0.42, 0.84, 0.15
 FOLLOWER_W, FOLLOWER_L = 30, 2                # one finger a unit, six units a rail: 180 um
@@ -144,9 +145,9 @@ def build_bands(layout):
                Island("pfet_01v8", INV_PW, INV_L, ["SPD"], ["FAST_B", "VDD"]),
                Island("pfet_01v8", INV_PW, INV_L, ["FAST_B"], ["FAST", "VDD"])]
     for p in PATHS:
-        islands += [Island("pfet_01v8", SWITCH_W, SWITCH_L, ["FAST_B"], [f"FOLD_{p}", f"F2_{p}"]),
-                    Island("pfet_01v8", SWITCH_W, SWITCH_L, ["FAST_B"], [f"F4_{p}", "VDD"]),
-                    Island("pfet_01v8", SWITCH_W, SWITCH_L, ["FAST"], [f"F5_{p}", f"F4_{p}"]),
+        islands += [Island("pfet_01v8", SPEED_SWITCH_W, SPEED_SWITCH_L, ["FAST_B"], [f"FOLD_{p}", f"F2_{p}"]),
+                    Island("pfet_01v8", SPEED_SWITCH_W, SPEED_SWITCH_L, ["FAST_B"], [f"F4_{p}", "VDD"]),
+                    Island("pfet_01v8", SPEED_SWITCH_W, SPEED_SWITCH_L, ["FAST"], [f"F5_{p}", f"F4_{p}"]),
                     Island("pfet_01v8", SWITCH_W, SWITCH_L, ["FAST_B"], [f"O{p}", f"L4_{p}"])]
     pswitch = mos_band(layout, "pswitch", islands, "VDD", "down")
     bands.append(side_by_side(layout, "pmos_middle", [cascode, pswitch], "bottom"))
