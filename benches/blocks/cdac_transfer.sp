@@ -1,5 +1,5 @@
 CDAC transfer in fast mode: sampled input and coarse steps on CDAC A and CDAC B
 .param tclk={1/fclk_fast}
-.csparam slow=0
+.param fast=1
 .include $ROOT/benches/blocks/cdac_transfer.inc
 .end
