@@ -83,7 +83,7 @@ SWEEP_WORKER ?= main
 CROSSED_OUT := build/signoff/crossed-$(SWEEP_WORKER)
 MISMATCH_OUT := build/signoff/mismatch-$(SWEEP_WORKER).sim.dc_fast
 
-.PHONY: crossed mismatch model-spectrum datasheet-plots
+.PHONY: crossed mismatch core-corners dc-cm input-source model-spectrum datasheet-plots
 
 crossed:
 	status=0; \
@@ -106,6 +106,44 @@ mismatch: seq layout
 		echo "$$(basename $$run):$$codes"; \
 		test $$(echo $$codes | wc -w) -eq 6 || status=1; \
 	done; \
+	exit $$status
+
+# The core's 20 mismatch samples at ss_cold and ff_hot, extracted; about 40 runs of a minute.
+CORE_CORNERS_OUT := build/signoff/core-corners-$(SWEEP_WORKER).sim.core_offset
+
+core-corners: layout
+	status=0; \
+	signoff sim sweeps/core_corners.toml core_offset -j 2 -D worker=$(SWEEP_WORKER) || status=$$?; \
+	test -s $(CORE_CORNERS_OUT)/spec/values.csv || status=1; \
+	column -t -s, $(CORE_CORNERS_OUT)/spec/values.csv; \
+	exit $$status
+
+# dc_fast with the input common mode 0.2 V below and above VCM at ss_cold and ff_hot: four
+# converter runs of 10 to 15 CPU-minutes, two at a time.
+DC_CM_OUT := build/signoff/dc-cm-$(SWEEP_WORKER).sim.dc_fast_cm
+
+dc-cm: seq layout
+	status=0; \
+	signoff sim sweeps/dc_cm.toml dc_fast_cm -j 2 -D worker=$(SWEEP_WORKER) || status=$$?; \
+	test -s $(DC_CM_OUT)/spec/values.csv || status=1; \
+	column -t -s, $(DC_CM_OUT)/spec/values.csv; \
+	echo "codes of the six inputs"; \
+	for run in $(DC_CM_OUT)/spec/dc_fast_cm/*; do \
+		codes=$$(grep -E '^code_[1-6] = ' $$run/run.log | awk '{ printf " %d", $$3 }'); \
+		echo "$$(basename $$run):$$codes"; \
+		test $$(echo $$codes | wc -w) -eq 6 || status=1; \
+	done; \
+	exit $$status
+
+# The datasheet's largest input source resistance: a full-scale step tracked through it and
+# through 25% more, both speeds, at the sign-off corners.
+INPUT_SOURCE_OUT := build/signoff/input-source-$(SWEEP_WORKER).sim.input_source
+
+input-source: layout
+	status=0; \
+	signoff sim sweeps/input_source.toml input_source input_source_slow -j 2 -D worker=$(SWEEP_WORKER) || status=$$?; \
+	test -s $(INPUT_SOURCE_OUT)/spec/values.csv || status=1; \
+	column -t -s, $(INPUT_SOURCE_OUT)/spec/values.csv; \
 	exit $$status
 
 # Layout of the residue-amplifier core
