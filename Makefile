@@ -137,7 +137,7 @@ dc-cm: seq layout
 
 # The datasheet's largest input source resistance: a full-scale step tracked through it and
 # through 25% more, both speeds, at the sign-off corners.
-INPUT_SOURCE_OUT := build/signoff/input-source-$(SWEEP_WORKER).sim.input_source
+INPUT_SOURCE_OUT := build/signoff/input-source-$(SWEEP_WORKER).sim.input_source+input_source_slow
 
 input-source: layout
 	status=0; \
