@@ -6,7 +6,7 @@ hold switches and the four rail followers. Each amplifier is an NMOS-input folde
 res_high_po loads. The converter only cares about the difference between the two paths'
 offsets, so the core is sized for that difference first. Gain, interpolation error and
 settling come second. Every figure below comes from the schematic with the kit's device
-models. Nothing here is from an extracted layout.
+models, except where a section names the extracted layout.
 
 Amplifier
 ---------
@@ -44,6 +44,8 @@ group                 devices (each path, each side)      reason
 input pair            3 x nfet_01v8 100/7.5 a side        2250 um2 a side, 0.07 mV
 tail                  nfet_01v8 26/12                     3.6 uA fast, 0.45 uA slow
 folding source        8 x pfet_01v8 42/14, switched       gm/I near 5/V in both speeds
+speed switches        3 x pfet_01v8 7/0.5 a stack         femtoamperes when open at ff_hot, the
+                                                          on-resistance of a 2/0.15
 cascode               pfet_01v8_lvt 10/1                  headroom under the fold node
 load                  8 x res_high_po 0.69/430, switched  225 kohm fast, 1.8 Mohm slow at tt
 hold switch           nfet_01v8 2/0.15, pfet_01v8_lvt     conducts up to 1.0 V at ss_cold
@@ -51,7 +53,8 @@ hold switch           nfet_01v8 2/0.15, pfet_01v8_lvt     conducts up to 1.0 V a
 follower              3 x pfet_01v8_lvt 60/2              360 um2, weak inversion
 follower source       pfet_01v8 96/4                      3 uA fast
 PBIAS diode (bias)    8 x pfet_01v8 32/14, switched,      3 uA fast, so the gate line settles
-                      fed by nfet_01v8 24/12              after a speed change
+                      fed by nfet_01v8 24/12, with the    after a speed change
+                      folding stacks' speed switches
 ====================  ==================================  =====================================
 
 Offset shares
@@ -90,10 +93,31 @@ pass the output. Their charge injection shows up in the held-rail figure of ``co
 Over the 20 samples below, the held A/B difference differs from the DC one by 0.008 mV rms (at
 most 0.023 mV) in both speeds.
 
-The same deck at ss_cold gives 0.286 mV fast and 0.225 mV slow. At ff_hot it gives 0.331 mV fast
-and 0.299 mV slow. At ff_hot the slow-mode folding switches add 0.136 mV, because the off
-minimum-length switches of the fast arrangement leak at 85 C into a source that carries only
-0.55 uA. Longer switches would remove that share. This has not been tried yet.
+The same deck at ss_cold gives 0.286 mV fast and 0.225 mV slow. With the first speed switches
+(pfet_01v8 2/0.15) it gave 0.331 mV fast and 0.299 mV slow at ff_hot, and the folding switches
+alone 0.136 mV in slow mode. The two switches that are open in slow mode leaked 2.9 nA and
+1.0 nA at 85 C into a source of 0.57 uA, and a leakage that follows each switch's own
+threshold is a mismatch of that source. The switches are now 7/0.5, which has the same
+on-resistance and leaks 4 fA and 9 fA at the same operating point. The table below is the
+share deck at ff_hot before and after the change.
+
+===================  ==========  ==========  ==========  ==========
+figure at ff_hot     2/0.15      2/0.15      7/0.5       7/0.5
+                     fast        slow        fast        slow
+===================  ==========  ==========  ==========  ==========
+folding switches     0.023       0.136       0.006       0.003
+folding sources      0.223       0.147       0.224       0.149
+**total**            **0.331**   **0.299**   **0.331**   **0.267**
+gain                 5.967       6.545       5.967       6.549
+===================  ==========  ==========  ==========  ==========
+
+These come from ``signoff sim sweeps/core/shares.toml core_shares --corner tt,ff_hot`` on the
+schematic, at commit 3aea5df (2/0.15) and 694a399 (7/0.5). At tt the folding switches gave
+0.028 mV fast and nothing slow, and give 0.008 mV in both speeds now. The totals at tt read
+0.302 and 0.242 mV before and 0.303 and 0.240 mV after, and the gains 7.56 and 8.36 before and
+7.56 and 8.35 after. The PBIAS diode's stack has the same switches, so its mirror keeps the
+ratio at ff_hot too, where the slow-mode source current rises by 1.5% now that neither stack
+leaks.
 
 Mismatch run
 ------------
@@ -120,6 +144,40 @@ sigma of offset_a, fast / slow           0.48/0.58  0.20/0.15
 
 With 20 samples the sigma is known only to about 16%. The sensitivity total (0.30 mV fast)
 is the better estimate.
+
+Offset at the converter's input
+-------------------------------
+
+The core's offsets reach the code through the attenuation a of the coarse DACs, because the
+amplifier inputs are the DACs' top plates. An A/B difference d at the amplifier inputs moves
+every coarse transition by 16 d / (a Delta) LSB, with Delta = 31.25 mV. Each top plate of
+12.1 pF carries 8 to 11 pF besides the DAC, most of it the gate of the input pair, so a is well
+below the plan's 0.65. The budgets take a = 0.53, which gives 0.96 LSB per mV. The plan's DNL
+budget takes 0.25 mV of A/B sigma for the extracted core, and the worst of ten model samples
+(about 1.9 sigma) then costs about 0.46 LSB. The 20 extracted samples read 0.30 mV rms in
+fast mode and 0.23 mV in slow mode at commit 3aea5df, and 0.32 mV and 0.24 mV at commit
+694a399, where the changed layout draws every sample anew. At 0.32 mV the same term is about
+0.58 LSB.
+
+``cdac_transfer`` and ``cdac_transfer_slow`` load the plates of both DACs with a core, its bias,
+the coarse comparator on CDAC A and its dummy on CDAC B, as ``ltadc_analog`` does, and print
+the differential attenuation of the last coarse step, where the residue crosses zero. The
+figures below come from ``signoff sim signoff/adc.toml cdac_transfer`` (and
+``cdac_transfer_slow``) ``--corner tt,ss_cold,ff_hot --samples 0`` at commit 8ea7e04, with the
+extracted core as the load and the other cells as schematics.
+
+=====================================  ========  ========  ========
+figure                                 tt        ss_cold   ff_hot
+=====================================  ========  ========  ========
+attenuation, fast                      0.549     0.572     0.524
+attenuation, slow                      0.595     0.616     0.572
+LSB per mV of d, fast                  0.93      0.89      0.98
+=====================================  ========  ========  ========
+
+At ff_hot the bench reads 0.524, a little below the 0.531 of the model's characterisation,
+which measures a small-signal step at zero inside ``ltadc_analog``. At 0.524 the referral is
+0.98 LSB per mV, which adds about 0.01 LSB to the 0.46 LSB above. Slow mode reads about 8%
+more, because the pair's gate capacitance falls with its current.
 
 Gain and block benches
 ----------------------
@@ -201,7 +259,8 @@ same neighbours. Each hold node also keeps an empty track on each side before it
 the clock lines (TRK, TRKH_B) sit behind a ground track. A tap strip lies between every two
 diffusion islands, which keeps every device within the latch-up distance of a tap.
 
-The drawn core measures 320.6 x 497.4 um (0.159 mm2), far over the plan's 0.035 mm2. The gate
+The drawn core measures 320.6 x 499.4 um (0.160 mm2), far over the plan's 0.035 mm2. The
+longer speed switches added 2 um to its height. The gate
 and resistor areas alone come to about 0.032 mm2, and the channel wiring with a shield beside
 every matched net takes the rest. A hand-placed layout would be much smaller.
 
@@ -233,4 +292,8 @@ the unequal hold wiring. With the 20 fixed-seed samples at tt
 (``signoff sim signoff/core.toml core_offset --corner tt``, extracted) the worst sample reads
 0.655 mV and every sample is under 1.0 mV, against 0.746 mV for the worst schematic sample.
 The extracted netlist lists its devices in another order, so a seed does not give the same draws
-in both views, and the two figures only show that the spread is about the same.
+in both views, and the two figures only show that the spread is about the same. For the same
+reason a change of the layout draws every sample anew. With the longer speed switches (commit
+694a399, ``signoff run signoff/core.toml``, which passed DRC, LVS and extraction) the worst of
+the 20 samples reads 0.684 mV, and without mismatch the core reads 0.004 mV at tt, 0.003 mV at
+ss_cold and 0.006 mV at ff_hot.

@@ -616,9 +616,12 @@ Rails of the core driving the fine DAC
 Running the sweeps
 ------------------
 
-``make crossed`` and ``make mismatch`` run in the checkout, print every figure as a table and
-exit with an error if any row was missed or a run failed. ``SWEEP_WORKER=name`` puts the
-runs in ``build/signoff/crossed-name`` and ``build/signoff/mismatch-name.sim.dc_fast``, so
+``make crossed``, ``make mismatch``, ``make core-corners``, ``make dc-cm`` and ``make
+input-source`` run in the checkout, print every figure as a table and exit with an error if
+any row was missed or a run failed. ``SWEEP_WORKER=name`` puts the runs in
+``build/signoff/crossed-name``, ``build/signoff/mismatch-name.sim.dc_fast`` and the like, so
 that several people can run them at once. ``make crossed`` runs 42 simulations, three at a
 time. ``make mismatch`` builds the sequencer first and runs six converter simulations side
-by side.
+by side. ``make core-corners`` runs the core's offset bench 42 times (nominal and 20 samples
+at each corner), ``make dc-cm`` four converter runs and ``make input-source`` six short DAC
+runs, two at a time.

@@ -88,7 +88,11 @@ run, and the CI run of commit 8a3b47a gave the same figures. The nominal rows co
 same run's ``model_mismatch`` runs without mismatch, which the row ``model_dnl_nominal``
 judges. The spectrum run is ``make model-spectrum`` (``sweeps/model_spectrum.toml``) at commit
 9b3498d, which runs the same characterisation and model as ``model`` in both speeds
-without the transistor conversions.
+without the transistor conversions. The loaded-bench attenuation rows come from ``signoff sim
+signoff/adc.toml cdac_transfer`` and ``cdac_transfer_slow`` at the three corners on commit
+8ea7e04, where both DACs carry a core, its bias and the coarse comparator or its dummy. They
+read the last coarse step, whose residue crosses zero, and sit 0.007 to 0.008 below the
+model's small-signal figure at every corner.
 
 =====================================  =================  ==========  ==========  ==========  ======  ==============
 parameter                              condition          min         typical     max         unit    view
@@ -119,6 +123,8 @@ A/B offset difference, 20 samples      tt                                       
 residue gain at the rails              fast               6.00        7.57        9.18                extracted
 residue gain at the rails              slow               6.58        8.35        10.20               extracted
 CDAC attenuation, differential         both arrays        0.531       0.556       0.580               model characterisation
+CDAC attenuation, loaded bench         fast               0.524       0.549       0.572               extracted core as load
+CDAC attenuation, loaded bench         slow               0.572       0.595       0.616               extracted core as load
 power, converter                       fast, 200 kS/s     60.3        70.1        84.9        uW      transistors
 power, converter                       slow, 20 kS/s      8.7         10.2        16.7        uW      transistors
 power, sequencer (flow estimate)       4 MHz / 400 kHz                24.6 / 2.5              uW      routed netlist
@@ -195,7 +201,7 @@ other blocks are schematics with estimated wire loads and are not drawn yet.
 ==================================  ======================  ==========  =============================
 block                               size                    area        source
 ==================================  ======================  ==========  =============================
-residue-amplifier core (drawn)      320.6 x 497.4 um        0.159 mm2   ``ltadc_core.area_um2``
+residue-amplifier core (drawn)      320.6 x 499.4 um        0.160 mm2   ``ltadc_core.area_um2``
 sequencer (routed, die)             99.9 x 99.9 um          0.010 mm2   ``logic_flow``, 377 cells
 coarse DACs, fine DAC, comparators  not drawn                           plan: 0.044 mm2
 ==================================  ======================  ==========  =============================
@@ -209,6 +215,14 @@ net with a grounded shield beside it set its size.
 Integration notes
 -----------------
 
+- Drive VINP and VINN from at most 4 kohm each in fast mode and at most 70 kohm in slow mode.
+  Each pin charges about 24 pF of bottom plates (both coarse DACs), and a full-scale step
+  between two samples must settle to 0.1 LSB, 9.2 time constants, in the eight cycles from
+  the rise of cycle 12 to the release of the top plates at the rise of cycle 0 (2.0 us fast,
+  20 us slow). The charge is frozen at that release, so the half cycle before the input
+  switches open does not count. The source alone could be 9.1 kohm fast, but at ss_cold the
+  top-plate reset switches add a time constant of their own, and the simulated limit there is
+  about 4.2 kohm fast and 75 kohm slow.
 - Drive VREFP and VREFN from sources of 100 ohm or less. The coarse DACs draw their switching
   charge from them in the first half of each coarse cycle.
 - The converter takes its bias from a 1 uA current into IBIAS. All bias currents scale with it,
@@ -223,7 +237,7 @@ Open items
 
 These items are open in ``signoff/pending`` and are written down there with their figures.
 
-- The core's area is 0.159 mm2 against its 0.035 mm2 budget.
+- The core's area is 0.160 mm2 against its 0.035 mm2 budget.
 - Slow-mode interpolation error of the amplifiers reads 0.315 LSB at ss_cold on the schematic
   (0.318 LSB at four crossed corners) against the 0.3 LSB budget.
 - The rails of the core settle to 0.098 LSB at tt against the fine DAC's 0.05 LSB share. The

@@ -42,6 +42,23 @@ Sub-LSB transfer errors that were simulator noise
    input at -0.412 V reads 300 at both tolerances, so there it is the fine search that loses
    the code, not the tolerance.
 
+Transfer benches read the attenuation without the core
+   ``cdac_transfer`` left the top plates unloaded and read an attenuation of 0.984, and
+   ``cdac_settle`` loads them with an ideal 5.5 pF and reads 0.65 to 0.70. In the converter
+   each 12.1 pF top plate carries 8 to 11 pF besides the DAC, mostly the gate of the core's
+   input pair, and the model reads 0.531 to 0.580. Both transfer benches now load each pair of
+   DACs with a core and its bias, the coarse comparator on CDAC A and its dummy on CDAC B, and
+   print the attenuation of the last coarse step (0.524 to 0.572 fast and 0.572 to 0.616 slow
+   over the three corners, commit 8ea7e04, extracted core as the load). The gate charge is not
+   linear in the top-plate voltage, so against a single attenuation the step errors read
+   1.15 LSB at tt. They are now judged on the DAC itself, with the charge that the load took
+   given back, and read 0.019 to 0.063 LSB fast and 0.002 to 0.003 LSB slow, what is left being
+   the settling of each step with its load. The first try integrated the saved load currents
+   with ``integ()``, which missed 0.05% of the charge in the backward-Euler steps at the edges
+   and put 0.07 LSB on the largest readings, so the charge is integrated in the circuit. Both
+   benches take about 2.5 times the CPU of the unloaded ones. ``cdac_settle``, which runs
+   outside CI, still loads the plates with an ideal capacitor.
+
 Comparators and fine DAC
 ------------------------
 
@@ -156,6 +173,16 @@ PBIAS line settled slowly after the folding sources grew
    leaves 1.2% and costs 3.6 uW in fast mode. Widening its NMOS feed three times first moved the
    fold-to-tail ratio to 1.30, and the diode stack (32/14) was set by simulation for 1.19 to
    1.21 at every corner and both speeds.
+
+Speed switches leaked into the slow-mode folding sources at ff_hot
+   Each folding stack switches its segments with three pfet_01v8 2/0.15. In slow mode at ff_hot
+   the two that are open leaked 2.9 nA and 1.0 nA into a source of 0.57 uA (operating point of
+   the schematic), and a leakage that follows each switch's own threshold is a mismatch of the
+   source. The share deck gave the folding switches 0.136 mV of A/B sigma there, against none
+   at tt. The switches, in the folding stacks and in the PBIAS diode alike, are now 7/0.5 with
+   the same on-resistance. They leak 4 fA and 9 fA, the share falls to 0.003 mV and the
+   slow-mode total at ff_hot from 0.299 to 0.267 mV. At tt the gains and the offsets without
+   mismatch did not move (commits 3aea5df and 694a399).
 
 Fine DAC rail switches that did not conduct
    The rails sit at 1.0 to 1.3 V common mode, where the NMOS half of an LVT transmission gate
@@ -351,7 +378,9 @@ CDAC attenuation below the plan's 0.65 (open)
    Every offset and noise source behind the DACs grows by 1/a at the input, about 17% more than
    planned. The converter still meets every row in the CI run of commit 8a3b47a (worst model
    DNL 0.596 LSB over ten samples against 0.9), but the item stays open as
-   ``cdac_attenuation`` in ``signoff/pending``.
+   ``cdac_attenuation`` in ``signoff/pending``. The budgets now take a = 0.53 (0.96 LSB per mV
+   of A/B difference), and ``cdac_transfer`` prints the attenuation with the core as the load
+   (see Coarse DAC above and the design notes of the core).
 
 Hold nodes settle slowly at ss_cold in fast mode (open)
    At ss_cold the amplifier output settles with a time constant near 290 ns against the 215 ns

@@ -84,7 +84,7 @@ CPU, and the overrun stands as `ci_time` in `signoff/pending`.
 
 `signoff/core.toml` signs off the drawn core on its own: DRC in both decks, LVS, extraction,
 `core_offset` at the three corners and over the 20 samples, and the planted layout slip. The
-core measures 320.6 x 497.4 um (`ltadc_core.area_um2` = 1.594e5), and the routed sequencer
+core measures 320.6 x 499.4 um (`ltadc_core.area_um2` = 1.601e5), and the routed sequencer
 99.9 x 99.9 um.
 
 ![Layout of the residue-amplifier core](doc/ltadc_core.png)
@@ -121,12 +121,16 @@ extraction, and `make layout-png` renders `doc/ltadc_core.png` from it. Runs out
 | --- | --- |
 | `make crossed` | each block's shortest testbench at seven crossed corners (`sweeps/crossed.toml`) |
 | `make mismatch` | `dc_fast` at tt over five fixed-seed mismatch samples (`sweeps/mismatch.toml`) |
+| `make core-corners` | the core's offset over its 20 samples at ss_cold and ff_hot (`sweeps/core_corners.toml`) |
+| `make dc-cm` | `dc_fast` with the input common mode 0.2 V below and above VCM at ss_cold and ff_hot (`sweeps/dc_cm.toml`) |
+| `make input-source` | the largest input source resistance in both speeds (`sweeps/input_source.toml`) |
 | `make layout-devices` | a test cell with one device of each kind through DRC, LVS and extraction |
 | `make model-spectrum` | the model's sine figures in both speeds at the three corners (`sweeps/model_spectrum.toml`) |
 | `make datasheet-plots` | the datasheet's DNL, INL and spectrum plots from a finished sign-off run |
 
-The results of the first two are in `doc/corners.rst`, and those of `make model-spectrum` in
-the datasheet. The sequencer's flow (`make logic-flow`, run by CI) needs the stock
+The results of `make crossed`, `make mismatch`, `make core-corners` and `make dc-cm` are in
+`doc/corners.rst`, and those of `make model-spectrum` and `make input-source` in the
+datasheet. The sequencer's flow (`make logic-flow`, run by CI) needs the stock
 OpenROAD-flow-scripts under `$FLOW_HOME`, and the model needs Icarus Verilog.
 
 ## Pins
@@ -178,6 +182,6 @@ and after reset, START is ignored for 80 cycles of the clock so that the bias li
 | flow/ | the sequencer's OpenROAD configuration, constraints and flow script |
 | tools/ | measurements (best fit, spectrum, DNL and INL from transition levels) and the datasheet plots, with their tests in `tests/` |
 | signoff/ | `adc.toml` and `core.toml`, the locked `adc.limits.toml` and `core.limits.toml`, and `pending` |
-| sweeps/ | configurations of the runs outside CI (block benches, crossed corners, mismatch, offset shares) |
+| sweeps/ | configurations of the runs outside CI (block benches, crossed corners, mismatch, offset shares, core corners, input common mode and source) |
 | tests/ | unit tests, planted faults in `tests/faults/`, the layout test cell in `tests/cases/` |
 | doc/ | datasheet, design notes of the core, corners, design review and design failures |
