@@ -92,7 +92,11 @@ without the transistor conversions. The loaded-bench attenuation rows come from 
 signoff/adc.toml cdac_transfer`` and ``cdac_transfer_slow`` at the three corners on commit
 8ea7e04, where both DACs carry a core, its bias and the coarse comparator or its dummy. They
 read the last coarse step, whose residue crosses zero, and sit 0.007 to 0.008 below the
-model's small-signal figure at every corner.
+model's small-signal figure at every corner. The input source row comes from ``make
+input-source`` (``signoff sim sweeps/input_source.toml input_source input_source_slow -j 1
+-D worker=dac``) at commit 7ebb4b1. A full-scale step through 4 kohm leaves 0.076 LSB of
+sampled charge at ss_cold and 0.0014 LSB at tt and ff_hot, and through 5 kohm 0.200 LSB at
+ss_cold. In slow mode 70 kohm leaves 0.056 LSB at ss_cold and 87.5 kohm 0.332 LSB.
 
 =====================================  =================  ==========  ==========  ==========  ======  ==============
 parameter                              condition          min         typical     max         unit    view
@@ -125,6 +129,7 @@ residue gain at the rails              slow               6.58        8.35      
 CDAC attenuation, differential         both arrays        0.531       0.556       0.580               model characterisation
 CDAC attenuation, loaded bench         fast               0.524       0.549       0.572               extracted core as load
 CDAC attenuation, loaded bench         slow               0.572       0.595       0.616               extracted core as load
+input source resistance, 0.1 LSB       fast / slow                                4 / 70      kohm    CDACs, extracted core as load
 power, converter                       fast, 200 kS/s     60.3        70.1        84.9        uW      transistors
 power, converter                       slow, 20 kS/s      8.7         10.2        16.7        uW      transistors
 power, sequencer (flow estimate)       4 MHz / 400 kHz                24.6 / 2.5              uW      routed netlist
