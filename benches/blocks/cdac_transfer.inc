@@ -97,8 +97,8 @@ XDUM1 lb1_n lb1_p vddl 0 ltadc_cmp_dummy
 * the charge of the backward-Euler steps at the edges by 0.05%, about 0.07 LSB here.
 FQA0P 0 load_a0 VLA0P 1
 FQA0N load_a0 0 VLA0N 1
-CQA0 load_a0 0 1p
-RQA0 load_a0 0 1e15
+CQA0 load_a0 0 1p $ 1 V a pC
+RQA0 load_a0 0 1e15 $ a DC path for the operating point, nothing more
 FQB0P 0 load_b0 VLB0P 1
 FQB0N load_b0 0 VLB0N 1
 CQB0 load_b0 0 1p
@@ -112,8 +112,8 @@ FQB1N load_b1 0 VLB1N 1
 CQB1 load_b1 0 1p
 RQB1 load_b1 0 1e15
 
-* Starting guesses for the bias lines, from the fast-mode operating point at tt. The 10 Mohm
-* of the IBIAS pin leaves Newton's first try without them to fail.
+* Starting guesses for the bias lines, those of core_offset: the fast-mode operating point at
+* tt.
 .nodeset v(ibias0)=0.64 v(pbias0)=0.55 v(pcas0)=0.54 v(pfol0)=0.75
 .nodeset v(ibias1)=0.64 v(pbias1)=0.55 v(pcas1)=0.54 v(pfol1)=0.75
 
