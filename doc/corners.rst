@@ -727,6 +727,73 @@ gain, count the most. The share deck of the design notes of the core gives the s
 (0.303 to 0.331 mV fast). The held rails add little at any corner. With the earlier 2/0.15
 speed switches the slow-mode switches alone would have added 0.136 mV of sigma at ff_hot.
 
+Input common mode
+-----------------
+
+``make dc-cm`` runs the fast DC test with both input pins moved 0.2 V below and 0.2 V above
+VCM (``sweeps/dc_cm.toml``, deck ``sweeps/dc_cm/dc_fast_cm.sp``) at ss_cold, where the input
+gates have the least drive, and at ff_hot. The pins then reach 0.225 V and 1.575 V at the ends
+of the range. The figures come from ``signoff sim sweeps/dc_cm.toml dc_fast_cm -j 2 -D
+worker=dac`` (configuration ``dc-cm-dac``) at commit 3669971, with the extracted core and the
+other cells as schematics. The four runs took 40 CPU-minutes, two at a time.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Code 1
+     - Code 2
+     - Code 3
+     - Code 4
+     - Code 5
+     - Code 6
+     - Fit error (LSB)
+   * - ideal converter
+     - 25
+     - 301
+     - 511
+     - 640
+     - 838
+     - 998
+     -
+   * - ss_cold, VCM - 0.2 V
+     - 25
+     - 300
+     - 511
+     - 640
+     - 838
+     - 998
+     - 0.388
+   * - ss_cold, VCM + 0.2 V
+     - 25
+     - 300
+     - 511
+     - 640
+     - 838
+     - 998
+     - 0.388
+   * - ff_hot, VCM - 0.2 V
+     - 25
+     - 300
+     - 511
+     - 640
+     - 838
+     - 998
+     - 0.388
+   * - ff_hot, VCM + 0.2 V
+     - 25
+     - 300
+     - 511
+     - 640
+     - 838
+     - 998
+     - 0.388
+
+All four runs give the codes of the nominal run at tt, including the known loss of one code at
+-0.412 V by the fine search, so a common-mode offset of 0.2 V either way moves no code at
+these two corners. Only the codes and the fit are read; these runs do not read the held
+rails.
+
 Checks outside both targets
 ---------------------------
 
