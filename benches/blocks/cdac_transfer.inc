@@ -174,6 +174,7 @@ let vda0 = vector(7)
 let vdb0 = vector(7)
 let vda1 = vector(7)
 let vdb1 = vector(7)
+let drift = vector(7)
 let qa0 = vector(7)
 let qb0 = vector(7)
 let qa1 = vector(7)
@@ -193,6 +194,10 @@ while k < 7
   meas tran lb0 find v(load_b0) at=$&tk
   meas tran la1 find v(load_a1) at=$&tk
   meas tran lb1 find v(load_b1) at=$&tk
+  let te = t0 + (k + 1.5)*tclk - 2e-9
+  meas tran pa1_end find v(ta1_p) at=$&te
+  meas tran na1_end find v(ta1_n) at=$&te
+  let drift[k] = (pa1_end - na1_end) - (pa1 - na1)
   let vda0[k] = pa0 - na0
   let vdb0[k] = pb0 - nb0
   let vda1[k] = pa1 - na1
@@ -250,6 +255,11 @@ let resid = vecmax(resid, vecmax(abs(err_a1[6]), abs(err_b1[6])))
 let offset0 = err_a0[0]
 let offset1 = err_a1[0]
 let inj_dep = abs(offset1 - offset0)
+
+* The load's own drift on the second input, which swings furthest: the top plates from half a
+* cycle after each step to just before the next, referred to the input by the loaded
+* attenuation. The comparator sees it, and the charge correction above leaves it out.
+let load_drift = vecmax(abs(drift))/att/lsb
 * Both residues of the first input lie within a step of zero, so the loaded attenuation
 * refers their difference to the input as the amplifiers see it.
 let aux_step = (vdb0[6] - vda0[6])/att*1e3
@@ -274,6 +284,7 @@ if slow = 0
   echo "top_cm_shift_mv = $&cm_shift"
   echo "aux_step_mv = $&aux_step"
   echo "step_error_lsb = $&step_err"
+  echo "load_drift_lsb = $&load_drift"
   echo "residue_error_lsb = $&resid"
   echo "driver_power_uw = $&p_drv"
   echo "reference_power_uw = $&p_ref"
@@ -282,6 +293,7 @@ else
   echo "dac_attenuation_slow = $&a_dac"
   echo "dac_node_slow_pf = $&node_pf"
   echo "step_error_slow_lsb = $&step_err"
+  echo "load_drift_slow_lsb = $&load_drift"
   echo "residue_error_slow_lsb = $&resid"
   echo "driver_power_slow_uw = $&p_drv"
   echo "reference_power_slow_uw = $&p_ref"
