@@ -1,5 +1,5 @@
 CDAC settling: input tracking, initial split state and the largest step
-.param vind=-1.0 tclk={1/fclk_fast} edge=1e-9 cload=5.5e-12
+.param vind=-1.0 tclk={1/fclk_fast} edge=1e-9
 .option reltol=1e-5 abstol=1e-14 vntol=1e-8
 .param ttrk=0.2e-6 ts={ttrk+2.0e-6} tstep={ts+0.5*tclk+1e-6} tend={tstep+1e-6}
 .csparam tclk={tclk}
@@ -31,11 +31,18 @@ VTRK trk 0 pwl(0 0 {ttrk} 0 {ttrk+edge} {vdd} {ts+0.5*tclk} {vdd} {ts+0.5*tclk+e
 VUP up 0 pwl(0 {vdd} {ttrk} {vdd} {ttrk+edge} 0)
 VDN1 dn1 0 pwl(0 0 {tstep} 0 {tstep+edge} {vdd})
 
-* amplifier and comparator load on the top plates
-CAP ta_p 0 {cload}
-CAN ta_n 0 {cload}
-CBP tb_p 0 {cload}
-CBN tb_n 0 {cload}
+* top-plate loads as in ltadc_analog: the core with its bias in fast mode, the coarse
+* comparator (clock low, in reset) on CDAC A and its dummy on CDAC B
+VDDL vddl 0 {vdd}
+VTRKH trkh 0 {vdd}
+IBS vddl ibias {ibias}
+RBS vddl ibias 10meg
+CBS vddl ibias 1p
+XBIAS ibias vddl pbias pcas pfol vddl 0 ltadc_bias
+XCORE ta_n ta_p tb_n tb_p rap ran rbp rbn trkh vddl ibias pbias pcas pfol vddl 0 ltadc_core
+XCMP ta_n ta_p 0 cmp_p cmp_n vddl 0 ltadc_cmp_coarse
+XDUM tb_n tb_p vddl 0 ltadc_cmp_dummy
+.nodeset v(ibias)=0.64 v(pbias)=0.55 v(pcas)=0.54 v(pfol)=0.75
 
 * CDAC A and CDAC B on shared references
 XA vinp vinn vrefp vrefn vcm ta_p ta_n trk rst up up up up up dn1 0 0 0 0 0 0 vdda 0 ltadc_cdac
