@@ -275,7 +275,10 @@ offset difference is therefore only numerical noise. The testbenches also print 
 that no row judges. The loaded CDAC attenuation (``a_eff_loaded`` of ``cdac_settle``) is 0.647
 at ff_1v62_hot and ss_rclow_1v62_hot, 0.677 at the skewed corners and 0.703 where the
 capacitors are high. The rails of the core (``core_transfer``, fast) sit between 0.69 V
-(swing_min at ff_1v62_hot) and 1.52 V (swing_max at ss_1v98_cold).
+(swing_min at ff_1v62_hot) and 1.52 V (swing_max at ss_1v98_cold). In these runs
+``cdac_settle`` loaded the top plates with an ideal 5.5 pF. It now carries the core, its bias
+and the comparator, and its initial-step figure then misses by far (see the design failures,
+Top plates drift after a large step with the core as the load).
 
 Comparators, coarse DAC and fine DAC
    Both comparators decide within 9.6 ns at 1 mV everywhere, with no wrong or lost decision.

@@ -57,7 +57,27 @@ Transfer benches read the attenuation without the core
    with ``integ()``, which missed 0.05% of the charge in the backward-Euler steps at the edges
    and put 0.07 LSB on the largest readings, so the charge is integrated in the circuit. Both
    benches take about 2.5 times the CPU of the unloaded ones. ``cdac_settle``, which runs
-   outside CI, still loads the plates with an ideal capacitor.
+   outside CI, now carries the same load in place of its ideal 5.5 pF (next entry).
+
+Top plates drift after a large step with the core as the load (open)
+   With the core as the load, ``cdac_settle`` reads 20 LSB at tt and 16 LSB at ss_cold for the
+   top plates half a fast cycle after the initial split state of a full-scale input, against
+   1e-4 LSB with the ideal 5.5 pF, and they need 0.99 us to come within 0.1 LSB of where they
+   end. Half a cycle after the largest step (DN1) they are 0.93 LSB off at tt and 0.05 LSB at
+   ss_cold. Tracking is not touched (0.0003 and 0.0015 LSB). ``cdac_transfer`` now prints the
+   same drift as ``load_drift_lsb``: on its second input (-0.605 V) the plates move by 3.3 LSB
+   at tt, 2.8 LSB at ss_cold and 3.5 LSB at ff_hot between half a cycle and one cycle after a
+   step, referred to the input. The likely cause, not yet confirmed, is the core's input pair.
+   A large swing steers it fully, its common source node then follows with only the tail
+   current, and the gate charge keeps moving while it does. The coarse comparator decides half
+   a cycle after each step, so the drift moves the decisions of large inputs. The 1.5 steps
+   (24 LSB) of over-range have absorbed it in every converter run so far (``dc_fast`` at
+   -0.95 V reads its code at every corner), but no row of the specification judges it. The
+   rows ``cdac_initial_step`` and ``cdac_largest_step``, which ``sweeps/crossed.toml`` judges
+   with this deck, read 20 and 0.93 LSB at tt against 0.1 LSB, and the crossings were not run
+   again. The figures come from ``signoff sim sweeps/blocks.toml cdac_settle --corner
+   tt,ss_cold,ff_hot -D worker=dac`` with the deck of commit ad384fc (schematic core) and from
+   ``signoff sim signoff/adc.toml cdac_transfer`` at commit 37e7625 (extracted core).
 
 Comparators and fine DAC
 ------------------------
