@@ -250,8 +250,9 @@ These items are open in ``signoff/pending`` and are written down there with thei
 - The coarse DACs' differential attenuation is 0.531 to 0.580 against the plan's 0.65, so every
   offset and noise source behind them counts about 17% more at the input than planned.
 - With the core as their load, the coarse DACs' top plates keep moving for about 1 us after a
-  large step, by 3.3 LSB at tt between half a cycle and one cycle after a step of
-  ``cdac_transfer`` and by 20 LSB after the initial split state of a full-scale input. The
+  large step, by 2.8 to 3.5 LSB (fast) and 3.3 to 4.6 LSB (slow) between half a cycle and one
+  cycle after a step of ``cdac_transfer``, and by 16 to 25 LSB after the initial split state of
+  a full-scale input. The
   over-range has absorbed it in every converter run, but no row judges it.
 - At ss_cold in fast mode the held rails keep 0.56% of the previous conversion against the 0.3%
   target. The model carries it as its hold memory.

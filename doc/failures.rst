@@ -60,14 +60,14 @@ Transfer benches read the attenuation without the core
    outside CI, now carries the same load in place of its ideal 5.5 pF (next entry).
 
 Top plates drift after a large step with the core as the load (open)
-   With the core as the load, ``cdac_settle`` reads 20 LSB at tt and 16 LSB at ss_cold for the
-   top plates half a fast cycle after the initial split state of a full-scale input, against
-   1e-4 LSB with the ideal 5.5 pF, and they need 0.99 us to come within 0.1 LSB of where they
-   end. Half a cycle after the largest step (DN1) they are 0.93 LSB off at tt and 0.05 LSB at
-   ss_cold. Tracking is not touched (0.0003 and 0.0015 LSB). ``cdac_transfer`` now prints the
-   same drift as ``load_drift_lsb``: on its second input (-0.605 V) the plates move by 3.3 LSB
-   at tt, 2.8 LSB at ss_cold and 3.5 LSB at ff_hot between half a cycle and one cycle after a
-   step, referred to the input. The likely cause, not yet confirmed, is the core's input pair.
+   With the core as the load, ``cdac_settle`` reads 20 LSB at tt, 16 LSB at ss_cold and 25 LSB
+   at ff_hot for the top plates half a fast cycle after the initial split state of a full-scale
+   input, against 1e-4 LSB with the ideal 5.5 pF, and they need 0.99 us to come within 0.1 LSB
+   of where they end. Half a cycle after the largest step (DN1) they are 0.93, 0.05 and
+   1.88 LSB off. Tracking is not touched (0.0003 to 0.0015 LSB). ``cdac_transfer`` now prints
+   the same drift as ``load_drift_lsb``: on its second input (-0.605 V) the plates move by 2.8
+   to 3.5 LSB over the corners between half a cycle and one cycle after a step, referred to the
+   input, and by 3.3 to 4.6 LSB in slow mode, where the same half cycle is ten times longer. The likely cause, not yet confirmed, is the core's input pair.
    A large swing steers it fully, its common source node then follows with only the tail
    current, and the gate charge keeps moving while it does. The coarse comparator decides half
    a cycle after each step, so the drift moves the decisions of large inputs. The 1.5 steps
@@ -75,9 +75,10 @@ Top plates drift after a large step with the core as the load (open)
    -0.95 V reads its code at every corner), but no row of the specification judges it. The
    rows ``cdac_initial_step`` and ``cdac_largest_step``, which ``sweeps/crossed.toml`` judges
    with this deck, read 20 and 0.93 LSB at tt against 0.1 LSB, and the crossings were not run
-   again. The figures come from ``signoff sim sweeps/blocks.toml cdac_settle --corner
+   again. The slow mode's longer drift suggests the pair's current sets it. The figures come from ``signoff sim sweeps/blocks.toml cdac_settle --corner
    tt,ss_cold,ff_hot -D worker=dac`` with the deck of commit ad384fc (schematic core) and from
-   ``signoff sim signoff/adc.toml cdac_transfer`` at commit 37e7625 (extracted core).
+   ``signoff sim signoff/adc.toml cdac_transfer`` and ``cdac_transfer_slow`` at commit 37e7625
+   (extracted core).
 
 Comparators and fine DAC
 ------------------------
