@@ -275,7 +275,10 @@ offset difference is therefore only numerical noise. The testbenches also print 
 that no row judges. The loaded CDAC attenuation (``a_eff_loaded`` of ``cdac_settle``) is 0.647
 at ff_1v62_hot and ss_rclow_1v62_hot, 0.677 at the skewed corners and 0.703 where the
 capacitors are high. The rails of the core (``core_transfer``, fast) sit between 0.69 V
-(swing_min at ff_1v62_hot) and 1.52 V (swing_max at ss_1v98_cold).
+(swing_min at ff_1v62_hot) and 1.52 V (swing_max at ss_1v98_cold). In these runs
+``cdac_settle`` loaded the top plates with an ideal 5.5 pF. It now carries the core, its bias
+and the comparator, and its initial-step figure then misses by far (see the design failures,
+Top plates drift after a large step with the core as the load).
 
 Comparators, coarse DAC and fine DAC
    Both comparators decide within 9.6 ns at 1 mV everywhere, with no wrong or lost decision.
@@ -587,6 +590,213 @@ mismatch moves the codes (one code at most) but do not bound the DNL. The DNL ro
 specification is judged on the real-number model with mismatch parameters, which is not
 built yet.
 
+Core mismatch at ss_cold and ff_hot
+-----------------------------------
+
+The locked row judges the core's 20 fixed-seed samples at tt only. ``make core-corners`` runs
+the same bench and samples at ss_cold and ff_hot (``sweeps/core_corners.toml``), on the
+extracted layout with the bias as a schematic. The figures below come from ``signoff sim
+sweeps/core_corners.toml core_offset -j 1 -D worker=dac`` (configuration
+``core-corners-dac``) at commit 3669971, whose core is the layout of commit 694a399 with the
+7/0.5 speed switches. The tt column is the sign-off run of the same layout (``signoff run
+signoff/core.toml`` at commit 694a399). All three columns simulate one extracted netlist, so
+sample k is the same chip in each. Every figure is ``offset_diff_mv``, the largest of the four
+A/B differences (DC and held rails, fast and slow).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - worst sample (mV)
+     - 0.684
+     - 0.653
+     - 0.735
+   * - samples above 1.0 mV
+     - 0
+     - 0
+     - 0
+   * - rms of the DC A/B difference, fast (mV)
+     - 0.317
+     - 0.294
+     - 0.351
+   * - rms of the DC A/B difference, slow (mV)
+     - 0.240
+     - 0.225
+     - 0.263
+   * - largest gap between held and DC figure (mV)
+     - 0.010
+     - 0.015
+     - 0.030
+   * - gain of path A, fast, over the samples
+     - 7.49 to 7.65
+     - 9.07 to 9.31
+     - 5.94 to 6.06
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sample
+     - tt (mV)
+     - ss_cold (mV)
+     - ff_hot (mV)
+   * - 1
+     - 0.344
+     - 0.324
+     - 0.377
+   * - 2
+     - 0.238
+     - 0.200
+     - 0.304
+   * - 3
+     - 0.254
+     - 0.231
+     - 0.288
+   * - 4
+     - 0.569
+     - 0.542
+     - 0.650
+   * - 5
+     - 0.207
+     - 0.205
+     - 0.211
+   * - 6
+     - 0.238
+     - 0.221
+     - 0.295
+   * - 7
+     - 0.338
+     - 0.282
+     - 0.409
+   * - 8
+     - 0.128
+     - 0.120
+     - 0.144
+   * - 9
+     - 0.180
+     - 0.157
+     - 0.201
+   * - 10
+     - 0.206
+     - 0.218
+     - 0.225
+   * - 11
+     - 0.251
+     - 0.235
+     - 0.280
+   * - 12
+     - 0.330
+     - 0.315
+     - 0.366
+   * - 13
+     - 0.113
+     - 0.138
+     - 0.103
+   * - 14
+     - 0.206
+     - 0.227
+     - 0.217
+   * - 15
+     - 0.138
+     - 0.153
+     - 0.141
+   * - 16
+     - 0.305
+     - 0.274
+     - 0.320
+   * - 17
+     - 0.503
+     - 0.435
+     - 0.590
+   * - 18
+     - 0.566
+     - 0.540
+     - 0.592
+   * - 19
+     - 0.684
+     - 0.653
+     - 0.735
+   * - 20
+     - 0.402
+     - 0.378
+     - 0.446
+
+Every sample stays under 1.0 mV at both corners, with 0.27 mV of margin in the worst one.
+The samples keep their order from corner to corner, and ff_hot reads about 10% more than tt.
+There the gain is lowest, so the followers and their sources, whose shares are divided by the
+gain, count the most. The share deck of the design notes of the core gives the same 9% rise
+(0.303 to 0.331 mV fast). The held rails add little at any corner. With the earlier 2/0.15
+speed switches the slow-mode switches alone would have added 0.136 mV of sigma at ff_hot.
+
+Input common mode
+-----------------
+
+``make dc-cm`` runs the fast DC test with both input pins moved 0.2 V below and 0.2 V above
+VCM (``sweeps/dc_cm.toml``, deck ``sweeps/dc_cm/dc_fast_cm.sp``) at ss_cold, where the input
+gates have the least drive, and at ff_hot. The pins then reach 0.225 V and 1.575 V at the ends
+of the range. The figures come from ``signoff sim sweeps/dc_cm.toml dc_fast_cm -j 2 -D
+worker=dac`` (configuration ``dc-cm-dac``) at commit 3669971, with the extracted core and the
+other cells as schematics. The four runs took 40 CPU-minutes, two at a time.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Code 1
+     - Code 2
+     - Code 3
+     - Code 4
+     - Code 5
+     - Code 6
+     - Fit error (LSB)
+   * - ideal converter
+     - 25
+     - 301
+     - 511
+     - 640
+     - 838
+     - 998
+     -
+   * - ss_cold, VCM - 0.2 V
+     - 25
+     - 300
+     - 511
+     - 640
+     - 838
+     - 998
+     - 0.388
+   * - ss_cold, VCM + 0.2 V
+     - 25
+     - 300
+     - 511
+     - 640
+     - 838
+     - 998
+     - 0.388
+   * - ff_hot, VCM - 0.2 V
+     - 25
+     - 300
+     - 511
+     - 640
+     - 838
+     - 998
+     - 0.388
+   * - ff_hot, VCM + 0.2 V
+     - 25
+     - 300
+     - 511
+     - 640
+     - 838
+     - 998
+     - 0.388
+
+All four runs give the codes of the nominal run at tt, including the known loss of one code at
+-0.412 V by the fine search, so a common-mode offset of 0.2 V either way moves no code at
+these two corners. Only the codes and the fit are read; these runs do not read the held
+rails.
+
 Checks outside both targets
 ---------------------------
 
@@ -619,9 +829,12 @@ Rails of the core driving the fine DAC
 Running the sweeps
 ------------------
 
-``make crossed`` and ``make mismatch`` run in the checkout, print every figure as a table and
-exit with an error if any row was missed or a run failed. ``SWEEP_WORKER=name`` puts the
-runs in ``build/signoff/crossed-name`` and ``build/signoff/mismatch-name.sim.dc_fast``, so
+``make crossed``, ``make mismatch``, ``make core-corners``, ``make dc-cm`` and ``make
+input-source`` run in the checkout, print every figure as a table and exit with an error if
+any row was missed or a run failed. ``SWEEP_WORKER=name`` puts the runs in
+``build/signoff/crossed-name``, ``build/signoff/mismatch-name.sim.dc_fast`` and the like, so
 that several people can run them at once. ``make crossed`` runs 42 simulations, three at a
 time. ``make mismatch`` builds the sequencer first and runs six converter simulations side
-by side.
+by side. ``make core-corners`` runs the core's offset bench 42 times (nominal and 20 samples
+at each corner), ``make dc-cm`` four converter runs and ``make input-source`` six short DAC
+runs, two at a time.

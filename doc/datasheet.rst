@@ -88,7 +88,15 @@ run, and the CI run of commit 8a3b47a gave the same figures. The nominal rows co
 same run's ``model_mismatch`` runs without mismatch, which the row ``model_dnl_nominal``
 judges. The spectrum run is ``make model-spectrum`` (``sweeps/model_spectrum.toml``) at commit
 9b3498d, which runs the same characterisation and model as ``model`` in both speeds
-without the transistor conversions.
+without the transistor conversions. The loaded-bench attenuation rows come from ``signoff sim
+signoff/adc.toml cdac_transfer`` and ``cdac_transfer_slow`` at the three corners on commit
+8ea7e04, where both DACs carry a core, its bias and the coarse comparator or its dummy. They
+read the last coarse step, whose residue crosses zero, and sit 0.007 to 0.008 below the
+model's small-signal figure at every corner. The input source row comes from ``make
+input-source`` (``signoff sim sweeps/input_source.toml input_source input_source_slow -j 1
+-D worker=dac``) at commit 7ebb4b1. A full-scale step through 4 kohm leaves 0.076 LSB of
+sampled charge at ss_cold and 0.0014 LSB at tt and ff_hot, and through 5 kohm 0.200 LSB at
+ss_cold. In slow mode 70 kohm leaves 0.056 LSB at ss_cold and 87.5 kohm 0.332 LSB.
 
 =====================================  =================  ==========  ==========  ==========  ======  ==============
 parameter                              condition          min         typical     max         unit    view
@@ -119,6 +127,9 @@ A/B offset difference, 20 samples      tt                                       
 residue gain at the rails              fast               6.00        7.57        9.18                extracted
 residue gain at the rails              slow               6.58        8.35        10.20               extracted
 CDAC attenuation, differential         both arrays        0.531       0.556       0.580               model characterisation
+CDAC attenuation, loaded bench         fast               0.524       0.549       0.572               extracted core as load
+CDAC attenuation, loaded bench         slow               0.572       0.595       0.616               extracted core as load
+input source resistance, 0.1 LSB       fast / slow                                4 / 70      kohm    CDACs, extracted core as load
 power, converter                       fast, 200 kS/s     60.3        70.1        84.9        uW      transistors
 power, converter                       slow, 20 kS/s      8.7         10.2        16.7        uW      transistors
 power, sequencer (flow estimate)       4 MHz / 400 kHz                24.6 / 2.5              uW      routed netlist
@@ -209,6 +220,14 @@ net with a grounded shield beside it set its size.
 Integration notes
 -----------------
 
+- Drive VINP and VINN from at most 4 kohm each in fast mode and at most 70 kohm in slow mode.
+  Each pin charges about 24 pF of bottom plates (both coarse DACs), and a full-scale step
+  between two samples must settle to 0.1 LSB, 9.2 time constants, in the eight cycles from
+  the rise of cycle 12 to the release of the top plates at the rise of cycle 0 (2.0 us fast,
+  20 us slow). The charge is frozen at that release, so the half cycle before the input
+  switches open does not count. The source alone could be 9.1 kohm fast, but at ss_cold the
+  top-plate reset switches add a time constant of their own, and the simulated limit there is
+  about 4.2 kohm fast and 75 kohm slow.
 - Drive VREFP and VREFN from sources of 100 ohm or less. The coarse DACs draw their switching
   charge from them in the first half of each coarse cycle.
 - The converter takes its bias from a 1 uA current into IBIAS. All bias currents scale with it,
@@ -228,6 +247,11 @@ These items are open in ``signoff/pending`` and are written down there with thei
   (0.318 LSB at four crossed corners) against the 0.3 LSB budget.
 - The coarse DACs' differential attenuation is 0.531 to 0.580 against the plan's 0.65, so every
   offset and noise source behind them counts about 17% more at the input than planned.
+- With the core as their load, the coarse DACs' top plates keep moving for about 1 us after a
+  large step, by 2.8 to 3.5 LSB (fast) and 3.3 to 4.6 LSB (slow) between half a cycle and one
+  cycle after a step of ``cdac_transfer``, and by 16 to 25 LSB after the initial split state of
+  a full-scale input. The
+  over-range has absorbed it in every converter run, but no row judges it.
 - At ss_cold in fast mode the held rails keep 0.56% of the previous conversion against the 0.3%
   target. The model carries it as its hold memory.
 - The model's DAC weights are measured in fast mode only.

@@ -42,6 +42,44 @@ Sub-LSB transfer errors that were simulator noise
    input at -0.412 V reads 300 at both tolerances, so there it is the fine search that loses
    the code, not the tolerance.
 
+Transfer benches read the attenuation without the core
+   ``cdac_transfer`` left the top plates unloaded and read an attenuation of 0.984, and
+   ``cdac_settle`` loads them with an ideal 5.5 pF and reads 0.65 to 0.70. In the converter
+   each 12.1 pF top plate carries 8 to 11 pF besides the DAC, mostly the gate of the core's
+   input pair, and the model reads 0.531 to 0.580. Both transfer benches now load each pair of
+   DACs with a core and its bias, the coarse comparator on CDAC A and its dummy on CDAC B, and
+   print the attenuation of the last coarse step (0.524 to 0.572 fast and 0.572 to 0.616 slow
+   over the three corners, commit 8ea7e04, extracted core as the load). The gate charge is not
+   linear in the top-plate voltage, so against a single attenuation the step errors read
+   1.15 LSB at tt. They are now judged on the DAC itself, with the charge that the load took
+   given back, and read 0.019 to 0.063 LSB fast and 0.002 to 0.003 LSB slow, what is left being
+   the settling of each step with its load. The first try integrated the saved load currents
+   with ``integ()``, which missed 0.05% of the charge in the backward-Euler steps at the edges
+   and put 0.07 LSB on the largest readings, so the charge is integrated in the circuit. Both
+   benches take about 2.5 times the CPU of the unloaded ones. ``cdac_settle``, which runs
+   outside CI, now carries the same load in place of its ideal 5.5 pF (next entry).
+
+Top plates drift after a large step with the core as the load (open)
+   With the core as the load, ``cdac_settle`` reads 20 LSB at tt, 16 LSB at ss_cold and 25 LSB
+   at ff_hot for the top plates half a fast cycle after the initial split state of a full-scale
+   input, against 1e-4 LSB with the ideal 5.5 pF, and they need 0.99 us to come within 0.1 LSB
+   of where they end. Half a cycle after the largest step (DN1) they are 0.93, 0.05 and
+   1.88 LSB off. Tracking is not touched (0.0003 to 0.0015 LSB). ``cdac_transfer`` now prints
+   the same drift as ``load_drift_lsb``: on its second input (-0.605 V) the plates move by 2.8
+   to 3.5 LSB over the corners between half a cycle and one cycle after a step, referred to the
+   input, and by 3.3 to 4.6 LSB in slow mode, where the same half cycle is ten times longer. The likely cause, not yet confirmed, is the core's input pair.
+   A large swing steers it fully, its common source node then follows with only the tail
+   current, and the gate charge keeps moving while it does. The coarse comparator decides half
+   a cycle after each step, so the drift moves the decisions of large inputs. The 1.5 steps
+   (24 LSB) of over-range have absorbed it in every converter run so far (``dc_fast`` at
+   -0.95 V reads its code at every corner), but no row of the specification judges it. The
+   rows ``cdac_initial_step`` and ``cdac_largest_step``, which ``sweeps/crossed.toml`` judges
+   with this deck, read 20 and 0.93 LSB at tt against 0.1 LSB, and the crossings were not run
+   again. The slow mode's longer drift suggests the pair's current sets it. The figures come from ``signoff sim sweeps/blocks.toml cdac_settle --corner
+   tt,ss_cold,ff_hot -D worker=dac`` with the deck of commit ad384fc (schematic core) and from
+   ``signoff sim signoff/adc.toml cdac_transfer`` and ``cdac_transfer_slow`` at commit 37e7625
+   (extracted core).
+
 Comparators and fine DAC
 ------------------------
 
@@ -224,6 +262,16 @@ PBIAS line settled slowly after the folding sources grew
    leaves 1.2% and costs 3.6 uW in fast mode. Widening its NMOS feed three times first moved the
    fold-to-tail ratio to 1.30, and the diode stack (32/14) was set by simulation for 1.19 to
    1.21 at every corner and both speeds.
+
+Speed switches leaked into the slow-mode folding sources at ff_hot
+   Each folding stack switches its segments with three pfet_01v8 2/0.15. In slow mode at ff_hot
+   the two that are open leaked 2.9 nA and 1.0 nA into a source of 0.57 uA (operating point of
+   the schematic), and a leakage that follows each switch's own threshold is a mismatch of the
+   source. The share deck gave the folding switches 0.136 mV of A/B sigma there, against none
+   at tt. The switches, in the folding stacks and in the PBIAS diode alike, are now 7/0.5 with
+   the same on-resistance. They leak 4 fA and 9 fA, the share falls to 0.003 mV and the
+   slow-mode total at ff_hot from 0.299 to 0.267 mV. At tt the gains and the offsets without
+   mismatch did not move (commits 3aea5df and 694a399).
 
 Fine DAC rail switches that did not conduct
    The rails sit at 1.0 to 1.3 V common mode, where the NMOS half of an LVT transmission gate
@@ -419,7 +467,9 @@ CDAC attenuation below the plan's 0.65 (open)
    Every offset and noise source behind the DACs grows by 1/a at the input, about 17% more than
    planned. The converter still meets every row in the CI run of commit 8a3b47a (worst model
    DNL 0.596 LSB over ten samples against 0.9), but the item stays open as
-   ``cdac_attenuation`` in ``signoff/pending``.
+   ``cdac_attenuation`` in ``signoff/pending``. The budgets now take a = 0.53 (0.96 LSB per mV
+   of A/B difference), and ``cdac_transfer`` prints the attenuation with the core as the load
+   (see Coarse DAC above and the design notes of the core).
 
 Hold nodes settle slowly at ss_cold in fast mode (open)
    At ss_cold the amplifier output settles with a time constant near 290 ns against the 215 ns
