@@ -5,7 +5,7 @@ DC linearity of the whole converter in slow mode: six inputs against their best-
 
 * SPEED is low from the start, so the bias is in slow mode from the operating point on and the
 * reset changes nothing. Reset is taken at slow rises 1 and 2, the short hold-off of the
-* sequencer ends at rise 5, conversion k starts at rise 20*k - 14 and its input is applied in
+* sequencer ends at rise 5, conversion n starts at rise 20*n - 14 and its input is applied in
 * cycle 5 of the conversion before it.
 .param t_end={126.2*ts}
 
@@ -27,14 +27,16 @@ Bvinn vinn_src 0 V = {vcm} - v(vin)/2
 * The largest step follows the slow clock.
 .csparam tmax={ts/20}
 .csparam vrefp={vrefp} vrefn={vrefn} t_end={t_end}
+.csparam conversions=6
 .csparam v1={v1} v2={v2} v3={v3} v4={v4} v5={v5} v6={v6}
 
 .include $ROOT/benches/ltadc_slow_tol.inc
 
 .control
 set num_threads=1
-save v(code) v(valid)
+save v(code) v(valid) v(coarse) v(xadc.rap) v(xadc.ran) v(xadc.rbp) v(xadc.rbn)
 tran 5n $&t_end 0 $&tmax
 .endc
 .include $ROOT/benches/ltadc_codes.inc
+.include $ROOT/benches/ltadc_residues.inc
 .end

@@ -65,6 +65,10 @@ Cd0 d0 0 10f
 Bcode code 0 V = (v(d0) + 2*v(d1) + 4*v(d2) + 8*v(d3) + 16*v(d4) + 32*v(d5) + 64*v(d6)
 + + 128*v(d7) + 256*v(d8) + 512*v(d9)) / {vdd}
 
+* Coarse code k as one number, from the coarse DAC controls that hold it until rise 12
+Bcoarse coarse 0 V = (32*v(up1) + 16*v(up2) + 8*v(up3) + 4*v(up4) + 2*v(up5) + {vdd} - v(dn6))
++ / {vdd}
+
 * analog top
 Xadc vdd vss vinp vinn vrefp vrefn vcm ibias
 + rst trk up1 up2 up3 up4 up5 dn1 dn2 dn3 dn4 dn5 dn6 aux ckc trkh frst fz f5 f4 f3 f2 f1 f0 ckf spd
