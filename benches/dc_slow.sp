@@ -30,6 +30,7 @@ Bvinn vinn_src 0 V = {vcm} - v(vin)/2
 .csparam conversions=6
 .csparam v1={v1} v2={v2} v3={v3} v4={v4} v5={v5} v6={v6}
 
+.include $ROOT/benches/ltadc_tol.inc
 .include $ROOT/benches/ltadc_slow_tol.inc
 
 .control

@@ -1,16 +1,16 @@
 Function of the whole converter: fast, over-range, slow after a speed change, fast again
 
 .param tf={1/fclk_fast} ts={1/fclk_slow}
-.param v1=0.3123 v2=-0.7771 v3=1.10 v4=0.5551 v5=-0.2222 v6=0.0507
+.param v1=0.3123 v2=-0.7771 v3=1.10 v4=0.5551 v5=-0.2222 v6=0.0507 v7=-1.10
 
 * Timeline, in rises of the fast clock (k*tf) and of the slow clock (m*ts). Reset is taken at
 * rises 1 to 4 and holds START off to rise 83, so the fast conversions start at rises 84, 104
 * and 124. The clock turns slow at 155.75*tf with SPEED low; the change is registered at slow
 * rise 16 and the slow conversions start at slow rises 96 and 116. The clock turns fast again
-* at 136.575*ts; that change is registered at fast rise 1366 and the last conversion starts at
-* fast rise 1446.
+* at 136.575*ts; that change is registered at fast rise 1366 and the last two conversions, the
+* second of them below full scale, start at fast rises 1446 and 1466.
 .param t_slow={155.75*tf} t_fast={136.575*ts}
-.param t_end={1467*tf}
+.param t_end={1487*tf}
 
 .include $ROOT/cells/ltadc_analog.spice
 .model ltadc_seq_model d_cosim(simulation="$ROOT/build/seq/ltadc_seq.so" delay=500p)
@@ -34,7 +34,7 @@ Vstart start_src 0 pwl(0 0 {4.5*tf} 0 {4.5*tf+2n} {vdd} {134.5*tf} {vdd} {134.5*
 * Each input changes in cycle 5 of the conversion before it.
 Bvin vin 0 V = {v1} + ({v2}-{v1})*u(time-{89*tf}) + ({v3}-{v2})*u(time-{109*tf})
 + + ({v4}-{v3})*u(time-{129*tf}) + ({v5}-{v4})*u(time-{101*ts})
-+ + ({v6}-{v5})*u(time-{121*ts})
++ + ({v6}-{v5})*u(time-{121*ts}) + ({v7}-{v6})*u(time-{1451*tf})
 Bvinp vinp_src 0 V = {vcm} + v(vin)/2
 Bvinn vinn_src 0 V = {vcm} - v(vin)/2
 
@@ -42,13 +42,16 @@ Bvinn vinn_src 0 V = {vcm} - v(vin)/2
 * still get their own steps.
 .csparam tmax={ts/20}
 .csparam tf={tf} ts={ts} vdd={vdd} vrefp={vrefp} vrefn={vrefn} vcm={vcm} ibias={ibias}
-.csparam v1={v1} v2={v2} v3={v3} v4={v4} v5={v5} v6={v6} t_end={t_end}
+.csparam conversions=7
+.csparam v1={v1} v2={v2} v3={v3} v4={v4} v5={v5} v6={v6} v7={v7} t_end={t_end}
 
+.include $ROOT/benches/ltadc_tol.inc
 .include $ROOT/benches/ltadc_slow_tol.inc
 
 .control
 set num_threads=1
 save v(code) v(valid) i(vvdd) i(vvrefp) i(vvrefn) i(vvcm)
+save v(coarse) v(xadc.rap) v(xadc.ran) v(xadc.rbp) v(xadc.rbn)
 tran 5n $&t_end 0 $&tmax
 
 let t0 = 84*tf
@@ -70,4 +73,5 @@ let power_slow_uw = -1e6*(vdd*ivdd_slow + vrefp*ivrefp_slow + vrefn*ivrefn_slow 
 print power_fast_uw power_slow_uw
 .endc
 .include $ROOT/benches/ltadc_codes.inc
+.include $ROOT/benches/ltadc_residues.inc
 .end

@@ -3,7 +3,7 @@
 * vrefp and vrefn.
 .control
 let full_scale_v = vrefp - vrefn
-print full_scale_v
+print full_scale_v conversions
 
 let n = 1
 while n <= conversions
