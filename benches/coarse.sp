@@ -3,10 +3,10 @@ Coarse transitions and channel memory of the whole converter in fast mode
 .param tf={1/fclk_fast}
 .param full_scale={vrefp-vrefn} lsb={2*full_scale/1024}
 
-* Inputs in LSB from the bottom of the range: two either side of the coarse transitions at codes
-* 128, 512 and 768 (-0.75, 0 and +0.5 V), the lower sides first. Between the two sides come the
-* two channels of the multiplexer case at 655.4 and 640.6 (coarse code 40, 15.4 and 0.6 LSB into
-* the step), each steady and then alternating.
+* Inputs in LSB above the bottom of the range. Conversions 1 to 6 sit 2.3 and 0.6 LSB below the
+* coarse transitions at codes 128, 512 and 768 (-0.75, 0 and +0.5 V), and conversions 13 to 18
+* as far above them. Conversions 7 to 12 are the multiplexer case: two channels 15.4 and 0.6 LSB
+* into the step of coarse code 40, each converted twice and then alternating.
 .param v1={125.7*lsb-full_scale} v2={127.4*lsb-full_scale} v3={509.7*lsb-full_scale}
 + v4={511.4*lsb-full_scale} v5={765.7*lsb-full_scale} v6={767.4*lsb-full_scale}
 + v7={655.4*lsb-full_scale} v8={655.4*lsb-full_scale} v9={640.6*lsb-full_scale}
@@ -14,9 +14,10 @@ Coarse transitions and channel memory of the whole converter in fast mode
 + v13={128.6*lsb-full_scale} v14={130.3*lsb-full_scale} v15={512.6*lsb-full_scale}
 + v16={514.3*lsb-full_scale} v17={768.6*lsb-full_scale} v18={770.3*lsb-full_scale}
 
-* The first conversions and each channel follow a held residue at the same end of the step, so
-* that a memory of the previous sample stays out of the coarse steps. The multiplexer case is
-* conversions 7 to 12: channel 655.4 twice, 640.6 twice, then 655.4 and 640.6.
+* The lower sides come first and the upper sides last, so that each conversion beside a
+* transition follows one whose residue sits at the same end of a coarse step, and the held
+* rails' memory of the previous sample stays out of the steps. The first follows the reset, where
+* both held residues are near zero and a memory of them scales Ra and Rb alike.
 
 * Reset is taken at rises 1 to 4, where the speed register turns fast, and the clock then stops
 * until rise 81 while the bias lines settle. The short hold-off of the sequencer ends at rise 83,
