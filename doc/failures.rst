@@ -34,8 +34,8 @@ Sub-LSB transfer errors that were simulator noise
    the difference on ``dc_fast`` at tt with the resized core (``signoff sim``, schematic). At
    1e-4 the run took 886 s of CPU against 522 s, and the input at -0.412 V read code 300
    against 301 (ideal 301). The other five codes were equal, and the fit error was 0.39 LSB
-   against 0.34 LSB. The converter benches stay at 1e-3 to fit CI's time, so their codes can be
-   1 LSB off from a tighter run. With the extracted core, the first two conversions of
+   against 0.34 LSB. The converter benches stayed at 1e-3 to fit CI's time until they came to
+   judge the held residues (``Held residues moved with the tolerance``, below). With the extracted core, the first two conversions of
    ``dc_fast`` at tt (scratch runs of the deck that ``signoff sim`` wrote at commit f61efb1,
    held rails read between the fall of cycle 11 and the rise of cycle 12) give analog codes of
    25.511 and 301.018 at 1e-3, and 25.592 and 301.023 at 1e-4 (ideal 25.600 and 301.056). The
@@ -275,6 +275,38 @@ Auxiliary-phase fault moved to a block bench
    corners (about 12 minutes with the extracted core). It now fails the ``cdac_aux_step`` row of
    the ``cdac_transfer`` bench, which measures the step between the residues of CDAC B and A
    directly (31.25 mV at tt) in about 4 minutes.
+
+Held residues moved with the tolerance
+   The residue rows judge the analog code x = 16k + 16*Ra/(Ra - Rb) of each conversion, read on
+   the held rails 5% of a cycle before rise 12, to a few hundredths of an LSB. At the default
+   ``reltol`` of 1e-3 the first input of ``dc_fast`` read 0.08 LSB below its value at 1e-4.
+   ``dc_fast`` and ``dc_slow`` ran at tt at both tolerances (``signoff sim``, extracted core and
+   schematic of the other blocks; 1e-3 at branch commit 0882469 and 1e-4 at commit 633e432, the
+   same decks but for the tolerance):
+
+   =========  =======  ==========  ==========  ==========  ==========
+   input (V)  ideal    fast, 1e-3  fast, 1e-4  slow, 1e-3  slow, 1e-4
+   =========  =======  ==========  ==========  ==========  ==========
+   -0.950     25.600   25.512      25.592      25.549      25.579
+   -0.412     301.056  301.018     301.023     300.986     301.021
+   -0.001     511.488  511.494     511.491     511.475     511.476
+   +0.251     640.512  640.518     640.510     640.517     640.516
+   +0.637     838.144  838.141     838.139     838.188     838.154
+   +0.950     998.400  998.428     998.396     998.429     998.412
+   =========  =======  ==========  ==========  ==========  ==========
+
+   The largest move was 0.080 LSB in fast mode and 0.035 LSB in slow mode. The residue error
+   against the line went from 0.026 to 0.021 LSB in fast mode and from 0.032 to 0.016 LSB in
+   slow mode. No code changed, but at 1e-3 the slow conversion at -0.412 V read code 300 with x
+   at 300.986, and at 1e-4 it read 300 with x at 301.021, a slip of the fine search like the
+   fast one at that input. The runs took 988 s of CPU (``dc_fast``) and 958 s (``dc_slow``) at
+   1e-4, against about 590 s each at 1e-3 (wall time of a single-threaded run with free cores;
+   their CPU time was not recorded), so 1e-4 costs about 65% more.
+
+   RESULT_1E5
+
+   The converter decks (``dc_fast``, ``dc_slow``, ``function`` and ``coarse``) now include
+   ``benches/ltadc_tol.inc``, which sets ``reltol=1e-4``.
 
 Core layout
 -----------
