@@ -35,7 +35,7 @@ Bvinn vinn_src 0 V = {vcm} - v(vin)/2
 
 .control
 set num_threads=1
-save v(code) v(valid) v(coarse) v(xadc.rap) v(xadc.ran) v(xadc.rbp) v(xadc.rbn)
+save v(code) v(valid) v(trkh) v(fz) v(coarse) v(xadc.rap) v(xadc.ran) v(xadc.rbp) v(xadc.rbn)
 tran 5n $&t_end 0 $&tmax
 .endc
 .include $ROOT/benches/ltadc_codes.inc
