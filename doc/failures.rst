@@ -303,10 +303,28 @@ Held residues moved with the tolerance
    1e-4, against about 590 s each at 1e-3 (wall time of a single-threaded run with free cores;
    their CPU time was not recorded), so 1e-4 costs about 65% more.
 
-   RESULT_1E5
+   The same ``dc_fast`` deck cut to its first two conversions and run at 1e-5 (``ngspice -b`` on
+   the deck that ``signoff sim`` wrote at commit 633e432, 695 s of CPU) gave analog codes of
+   25.591 and 301.024, within 0.001 LSB of 1e-4, so 1e-4 is settled.
 
    The converter decks (``dc_fast``, ``dc_slow``, ``function`` and ``coarse``) now include
-   ``benches/ltadc_tol.inc``, which sets ``reltol=1e-4``.
+   ``benches/ltadc_tol.inc``, which sets ``reltol=1e-4``. At that tolerance the new ``coarse``
+   deck (18 conversions) took 2,763 s of CPU at tt and about 3,130 s at ss_cold (``signoff sim``
+   at commit 038e391). The converter runs took about three quarters of CI's CPU at 1e-3, so
+   with ``coarse`` at three corners CI needs roughly twice its 180 CPU minutes; that adds to
+   the open CI-time item.
+
+Held rails read after the fine plates had moved
+   The first reading of the held rails took the clock period from the width of VALID and went
+   back 6.05 periods from its rise. In ``function`` the largest step follows the slow clock, so
+   VALID's edges were found a few nanoseconds off, and at its second conversion (-0.7771 V) the
+   period read 247.7 ns. Scaled by 6.05, that put the reading 5 ns past rise 12, after the fine
+   plates had left the zero, and x read 92.52 instead of about 114 (``signoff sim``, tt, commit
+   038e391). The code was right. The benches now read the rails a fifth of the way back from the
+   fall of FZ to the fall of TRKH, both found directly. In the runs of ``dc_fast``, ``dc_slow``
+   and ``coarse`` above, VALID's width read 248.8 to 251.1 ns in fast mode and 2500 to 2511 ns
+   in slow mode, so every reading fell at least 2.5 ns before rise 12, ahead of the sequencer's
+   output edges.
 
 Core layout
 -----------
