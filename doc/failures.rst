@@ -320,7 +320,7 @@ Held rails read after the fine plates had moved
    VALID's edges were found a few nanoseconds off, and at its second conversion (-0.7771 V) the
    period read 247.7 ns. Scaled by 6.05, that put the reading 5 ns past rise 12, after the fine
    plates had left the zero, and x read 92.52 instead of about 114 (``signoff sim``, tt, commit
-   038e391). The code was right. The benches now read the rails a fifth of the way back from the
+   96749b9). The code was right. The benches now read the rails a fifth of the way back from the
    fall of FZ to the fall of TRKH, both found directly. In the runs of ``dc_fast``, ``dc_slow``
    and ``coarse`` above, VALID's width read 248.8 to 251.1 ns in fast mode and 2500 to 2511 ns
    in slow mode, so every reading fell at least 2.5 ns before rise 12, ahead of the sequencer's
