@@ -259,8 +259,8 @@ same neighbours. Each hold node also keeps an empty track on each side before it
 the clock lines (TRK, TRKH_B) sit behind a ground track. A tap strip lies between every two
 diffusion islands, which keeps every device within the latch-up distance of a tap.
 
-The drawn core measures 320.6 x 502.5 um (0.161 mm2), far over the plan's 0.035 mm2. The
-longer speed switches and the two-gate hold switches added 7 um to its height. The gate
+The drawn core measures 320.6 x 504.5 um (0.162 mm2), far over the plan's 0.035 mm2. The
+longer speed switches and the two-gate hold switches added 7.1 um to its height. The gate
 and resistor areas alone come to about 0.032 mm2, and the channel wiring with a shield beside
 every matched net takes the rest. A hand-placed layout would be much smaller.
 

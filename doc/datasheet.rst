@@ -206,7 +206,7 @@ other blocks are schematics with estimated wire loads and are not drawn yet.
 ==================================  ======================  ==========  =============================
 block                               size                    area        source
 ==================================  ======================  ==========  =============================
-residue-amplifier core (drawn)      320.6 x 502.5 um        0.161 mm2   ``ltadc_core.area_um2``
+residue-amplifier core (drawn)      320.6 x 504.5 um        0.162 mm2   ``ltadc_core.area_um2``
 sequencer (routed, die)             99.9 x 99.9 um          0.010 mm2   ``logic_flow``, 377 cells
 coarse DACs, fine DAC, comparators  not drawn                           plan: 0.044 mm2
 ==================================  ======================  ==========  =============================
@@ -242,16 +242,14 @@ Open items
 
 These items are open in ``signoff/pending`` and are written down there with their figures.
 
-- The core's area is 0.161 mm2 against its 0.035 mm2 budget.
+- The core's area is 0.162 mm2 against its 0.035 mm2 budget.
 - Slow-mode interpolation error of the amplifiers reads 0.315 LSB at ss_cold on the schematic
   (0.318 LSB at four crossed corners) against the 0.3 LSB budget.
-- The coarse DACs' differential attenuation is 0.531 to 0.580 against the plan's 0.65, so every
-  offset and noise source behind them counts about 17% more at the input than planned.
 - With the core as their load, the coarse DACs' top plates keep moving for about 1 us after a
   large step, by 2.8 to 3.5 LSB (fast) and 3.3 to 4.6 LSB (slow) between half a cycle and one
   cycle after a step of ``cdac_transfer``, and by 16 to 25 LSB after the initial split state of
-  a full-scale input. The
-  over-range has absorbed it in every converter run, but no row judges it.
+  a full-scale input. The over-range has absorbed it in every converter run, but no row judges
+  it.
 - At ss_cold in fast mode the held rails keep 0.56% of the previous conversion against the 0.3%
   target. The model carries it as its hold memory.
 - The model's DAC weights are measured in fast mode only.

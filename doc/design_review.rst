@@ -2,7 +2,8 @@ Design review
 =============
 
 The plan was reviewed before any design work by working concrete cases through it, and each
-fault found was shown with numbers. The plan carries every fix below. The last column names the
+fault found was shown with numbers. Rows R13 to R30 come from a second review of the landed
+converter. The plan carries every fix below. The last column names the
 bench or run that covers the row today, or says plainly that it is not covered yet.
 
 .. list-table::
@@ -138,3 +139,72 @@ bench or run that covers the row today, or says plainly that it is not covered y
      - No change.
      - ``model_mismatch`` characterises the CDAC group weights of both arrays and sides in each
        sample, so the DNL it reads carries the unit sigma of the continuous models.
+   * - R13
+     - The linearity rows sit at their quantisation floor. Six whole codes through a best-fit
+       line read 0.345 LSB for an ideal converter and 0.388 LSB at every corner, so an error
+       below about 1 LSB does not show.
+     - high
+     - Every converter bench reads the held rails of each conversion and judges the analog code
+       x = 16k + 16*Ra/(Ra - Rb) against the line through the in-range conversions (own rows
+       ``residue_fast``, ``residue_slow`` and ``residue_function``, at most 0.3 LSB), and counts
+       the codes that are not floor(x) (``code_slips_*``, 0).
+     - ``dc_fast``, ``dc_slow`` and ``function`` at every corner, through
+       ``tools/ltadc_post.py``, whose known answers are in ``tests/test_post.py``.
+       ``dc_fast`` reads 0.028, 0.052 and 0.017 LSB at tt, ss_cold and ff_hot (``signoff sim``
+       at commit cde84f8).
+   * - R14
+     - The model's agreement row compares whole codes, which neither a 0.5 mV A/B offset nor
+       CDAC weights 38% off would move.
+     - high
+     - The model bench compares the model's x with the transistors' x.
+     - Not covered yet. The model bench's transistor conversions already read the held rails at
+       reltol 1e-4; the model's own x and its row are still to come.
+   * - R15
+     - The fine search lost a code 0.06 LSB above a fine threshold (300 at -0.412 V, where x is
+       301.02). The held rails moved during the search with the amplifiers, which track the
+       next input from the rise of cycle 12, and the single-gate hold switch coupled 0.14% of
+       that swing onto the hold node.
+     - medium
+     - Each hold switch is two gates in series, whose middle node an LVT PMOS ties to the rail
+       while the switch is open (see the design failures).
+     - ``code_slips_fast``, ``code_slips_slow`` and ``code_slips_function`` at every corner.
+       ``dc_fast`` reads code 301 at -0.412 V and no slip at any corner (``signoff sim`` at
+       commit cde84f8).
+   * - R16
+     - The coarse DACs' attenuation is 0.531 to 0.606, not 0.65, and their block benches
+       loaded the plates with an ideal capacitor or nothing.
+     - medium
+     - Accepted. The budgets take a = 0.53 (0.96 LSB per mV). Both transfer benches load the
+       plates with a core, its bias and the coarse comparator or its dummy.
+     - ``cdac_transfer`` and ``cdac_transfer_slow`` print the loaded attenuation at every
+       corner (0.524 to 0.572 fast and 0.572 to 0.616 slow at commit 8ea7e04).
+   * - R17
+     - At ff_hot the open speed switches of each folding stack leaked 1.9 to 2.9 nA into the
+       0.54 uA slow-mode source, about 0.14 mV of A/B spread.
+     - medium
+     - The speed switches are pfet_01v8 7/0.5, which leak femtoamperes there.
+     - ``make core-corners`` runs ``core_offset`` over the 20 samples at ff_hot and ss_cold,
+       recorded in the corner notes (worst 0.735 and 0.653 mV at commit 3669971).
+   * - R18
+     - A multiplexed channel sees the previous channel. At ss_cold the held rails keep 0.56%
+       of the previous sample, about 0.09 LSB for a residue a whole step away.
+     - medium
+     - A channel case in the coarse deck: two channels at opposite ends of one coarse step,
+       each steady and then alternating (own row ``channel_memory``, at most 0.1 LSB).
+     - ``coarse`` at every corner. Before the hold-switch change it read 0.011 LSB at tt and
+       0.030 LSB at ss_cold (``signoff sim`` at commit 038e391).
+   * - R26
+     - An over-range conversion in the residue fit tilts the line, because x there is an
+       extrapolation through compressed amplifiers (+0.87 LSB at +1.02 V at tt).
+     - medium
+     - Only conversions inside full scale enter the fit. An over-range conversion is judged by
+       its clipped code, and a wrong clipped code counts as a slip.
+     - ``tests/test_post.py``. ``function`` converts +1.10 V and -1.10 V, which must read 1023
+       and 0.
+   * - R30
+     - The new transistor benches were not costed. The coarse transitions and the channel case
+       add about 45 CPU minutes a corner at the tolerance the residues need.
+     - low
+     - The coarse transitions and the channel case share one deck, and ``.ci/run`` prints its
+       wall and CPU time. The overrun stays open as ``ci_time``.
+     - The times that ``.ci/run`` prints.

@@ -67,7 +67,8 @@ Top plates drift after a large step with the core as the load (open)
    1.88 LSB off. Tracking is not touched (0.0003 to 0.0015 LSB). ``cdac_transfer`` now prints
    the same drift as ``load_drift_lsb``: on its second input (-0.605 V) the plates move by 2.8
    to 3.5 LSB over the corners between half a cycle and one cycle after a step, referred to the
-   input, and by 3.3 to 4.6 LSB in slow mode, where the same half cycle is ten times longer. The likely cause, not yet confirmed, is the core's input pair.
+   input, and by 3.3 to 4.6 LSB in slow mode, where the same half cycle is ten times longer.
+   The likely cause, not yet confirmed, is the core's input pair.
    A large swing steers it fully, its common source node then follows with only the tail
    current, and the gate charge keeps moving while it does. The coarse comparator decides half
    a cycle after each step, so the drift moves the decisions of large inputs. The 1.5 steps
@@ -75,7 +76,11 @@ Top plates drift after a large step with the core as the load (open)
    -0.95 V reads its code at every corner), but no row of the specification judges it. The
    rows ``cdac_initial_step`` and ``cdac_largest_step``, which ``sweeps/crossed.toml`` judges
    with this deck, read 20 and 0.93 LSB at tt against 0.1 LSB, and the crossings were not run
-   again. The slow mode's longer drift suggests the pair's current sets it. The figures come from ``signoff sim sweeps/blocks.toml cdac_settle --corner
+   again. The slow mode's longer drift suggests the pair's current sets it. The ``coarse``
+   deck shows it too: the input 0.6 LSB above the transition at +0.5 V (x = 768.61) takes the
+   coarse code below it at tt and at ss_cold, so the coarse decisions there err by more than
+   0.6 LSB without mismatch, and the fine search's over-range recovers the code. The figures
+   come from ``signoff sim sweeps/blocks.toml cdac_settle --corner
    tt,ss_cold,ff_hot -D worker=dac`` with the deck of commit ad384fc (schematic core) and from
    ``signoff sim signoff/adc.toml cdac_transfer`` and ``cdac_transfer_slow`` at commit 37e7625
    (extracted core).
@@ -510,16 +515,17 @@ The core's DC tables took minutes per run
    which agrees with a true DC sweep within 0.25 uV. A whole characterisation takes 26 to 47 s
    of one thread.
 
-CDAC attenuation below the plan's 0.65 (open)
+CDAC attenuation below the plan's 0.65 (accepted)
    The differential attenuation of both coarse DACs reads 0.556 at tt, 0.580 at ss_cold and
    0.531 at ff_hot. About 16% of each top-plate step reaches the opposite top plate through the
    input pair of the core, so the step on its own plate alone (0.667 at tt) overstates it.
    Every offset and noise source behind the DACs grows by 1/a at the input, about 17% more than
-   planned. The converter still meets every row in the CI run of commit 8a3b47a (worst model
-   DNL 0.596 LSB over ten samples against 0.9), but the item stays open as
-   ``cdac_attenuation`` in ``signoff/pending``. The budgets now take a = 0.53 (0.96 LSB per mV
-   of A/B difference), and ``cdac_transfer`` prints the attenuation with the core as the load
-   (see Coarse DAC above and the design notes of the core).
+   planned. Growing each DAC to about 17 pF per side would restore 0.65 at 40% more DAC area,
+   reference charge and input drive, and every row holds without it (worst model DNL 0.596 LSB
+   over ten samples against 0.9 in the CI run of commit 8a3b47a). The attenuation is therefore
+   accepted. The budgets take a = 0.53 (0.96 LSB per mV of A/B difference), and
+   ``cdac_transfer`` prints the attenuation with the core as the load (see Coarse DAC above
+   and the design notes of the core).
 
 Hold nodes settle slowly at ss_cold in fast mode (open)
    At ss_cold the amplifier output settles with a time constant near 290 ns against the 215 ns

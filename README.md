@@ -84,7 +84,7 @@ CPU, and the overrun stands as `ci_time` in `signoff/pending`.
 
 `signoff/core.toml` signs off the drawn core on its own: DRC in both decks, LVS, extraction,
 `core_offset` at the three corners and over the 20 samples, and the planted layout slip. The
-core measures 320.6 x 502.5 um (`ltadc_core.area_um2` = 1.611e5), and the routed sequencer
+core measures 320.6 x 504.5 um (`ltadc_core.area_um2` = 1.6175e5), and the routed sequencer
 99.9 x 99.9 um.
 
 ![Layout of the residue-amplifier core](doc/ltadc_core.png)
