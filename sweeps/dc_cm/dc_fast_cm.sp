@@ -8,7 +8,7 @@ DC linearity of the whole converter in fast mode with the input common mode move
 * The operating point is in slow mode, because the sequencer's speed register starts at zero.
 * Reset is taken at rises 1 to 4, where the register turns fast, and the clock then stops until
 * rise 81 while the bias lines settle, as long as the product's hold-off would take. The short
-* hold-off of the sequencer ends at rise 83, conversion k starts at rise 64 + 20*k and its input
+* hold-off of the sequencer ends at rise 83, conversion n starts at rise 64 + 20*n and its input
 * is applied in cycle 5 of the conversion before it.
 .param t_end={207*tf}
 
@@ -29,12 +29,16 @@ Bvinp vinp_src 0 V = {vcm+cm_shift} + v(vin)/2
 Bvinn vinn_src 0 V = {vcm+cm_shift} - v(vin)/2
 
 .csparam vrefp={vrefp} vrefn={vrefn} t_end={t_end}
+.csparam conversions=6
 .csparam v1={v1} v2={v2} v3={v3} v4={v4} v5={v5} v6={v6}
+
+.include $ROOT/benches/ltadc_tol.inc
 
 .control
 set num_threads=1
-save v(code) v(valid)
+save v(code) v(valid) v(trkh) v(fz) v(coarse) v(xadc.rap) v(xadc.ran) v(xadc.rbp) v(xadc.rbn)
 tran 5n $&t_end 0 25n
 .endc
 .include $ROOT/benches/ltadc_codes.inc
+.include $ROOT/benches/ltadc_residues.inc
 .end
