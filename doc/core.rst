@@ -299,3 +299,34 @@ reason a change of the layout draws every sample anew. With the longer speed swi
 694a399, ``signoff run signoff/core.toml``, which passed DRC, LVS and extraction) the worst of
 the 20 samples reads 0.684 mV, and without mismatch the core reads 0.004 mV at tt, 0.003 mV at
 ss_cold and 0.006 mV at ff_hot.
+
+Held offset after a fine search
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``core_offset`` loads each rail with an ideal 0.4 pF, so its held figure has none of the kicks
+that the fine DAC gives the rails when its plates leave the differential zero and step through
+the search. ``core_search_offset`` (``benches/blocks/``) holds the same two inputs 4 mV apart on
+the extracted core, but loads the rails with ``ltadc_fdac`` and ``ltadc_cmp_fine`` (clock held
+in reset) and drives the fine DAC as a conversion does. FP/FN are released at the rise of cycle
+11, the hold switches open at its fall, and the plates take codes 32, 48, 40, 36, 34 and 33 at
+the rises of cycles 12 to 17, the path of a crossing just above the middle of the window. The
+rails are read a twentieth of a cycle before the rise of cycle 18. The same deck also runs with
+the plates left on the zero, which gives the plain held offset at the same instant. The figures
+below come from ``signoff sim signoff/adc.toml core_search_offset --corner C --samples 0`` and
+``core_offset`` at the same corners, extracted core without mismatch, at commit ad35e2c.
+
+=============================================  ========  ========  ========
+figure, mV                                     tt        ss_cold   ff_hot
+=============================================  ========  ========  ========
+after the search (``offset_diff_mv``)          0.0065    0.0103    0.0017
+plates on the zero, same instant               0.0064    0.0103    0.0018
+largest shift of one path's offset by kicks    0.0003    0.0001    0.0006
+``core_offset``, 0.4 pF, read 1.5 cycles on    0.0099    0.0117    0.0052
+=============================================  ========  ========  ========
+
+The kicks are real. In a scratch copy of the tt deck, RAP rose by 25 mV and RBP fell by 37 mV
+as the plates left the zero, and the rails moved by about 6 mV at the next step. By the reading
+they have recovered, and the kicks shift either path's offset by less than a microvolt. Path A
+takes the larger share, since the zero sits on its rails. Both paths get the same input here, so
+the rails of A and B are nearly equal and a plate moved between them carries little charge. In
+a conversion they sit a coarse step apart, and only the converter benches show that case.
