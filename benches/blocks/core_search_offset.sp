@@ -5,7 +5,7 @@ ltadc_core held offsets of paths A and B after a fine search, fine DAC and fine 
 .param search=1
 
 * KLU, unlike core_offset: here it gives the figures of Sparse 1.3 within 0.6 uV at tt, ss_cold
-* and ff_hot, in four fifths of the time.
+* and ff_hot, and a little faster.
 .option reltol=1e-5 abstol=1e-14 vntol=1e-8
 
 * Starting guesses for the bias lines, from the fast-mode operating point at tt
@@ -76,7 +76,7 @@ set num_threads=1
 * Rails read late in cycle 17, a twentieth of a cycle before the rise of cycle 18: 1757.5 ns
 * fast and 17.395 us slow. The offset is where the line through both held differences crosses
 * zero, as in core_offset, and every measure has its own name. The largest step is a fiftieth
-* of a cycle. A hundred and twenty-fifth, as in core_offset, cost 60% more at tt, and no printed
+* of a cycle. A hundred and twenty-fifth, as in core_offset, cost 30% more at tt, and no printed
 * offset at tt, ss_cold or ff_hot moved by more than 0.2 uV.
 
 * fast, after the search
