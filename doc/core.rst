@@ -314,21 +314,21 @@ rails are read a twentieth of a cycle before the rise of cycle 18. The same deck
 the plates left on the zero, which gives the plain held offset at the same instant.
 
 The figures below come from ``signoff sim signoff/adc.toml core_search_offset --corner C
---samples 0`` at commit aec7b5e and from ``core_offset`` at the same corners on the same core,
+--samples 0`` at commit a0e9998 and from ``core_offset`` at the same corners on the same core,
 both without mismatch. The core is extracted, and the bias, the fine DAC and the comparator are
-schematics. A run of ``core_search_offset`` takes about 2.5 minutes of CPU at tt.
+schematics. A run of ``core_search_offset`` takes about 2 minutes of CPU at tt.
 
 =============================================  ========  ========  ========
 figure, mV                                     tt        ss_cold   ff_hot
 =============================================  ========  ========  ========
-after the search (``offset_diff_mv``)          0.0065    0.0103    0.0018
+after the search (``offset_diff_mv``)          0.0065    0.0102    0.0018
 plates on the zero, same instant               0.0064    0.0103    0.0019
 largest shift of one path's offset by kicks    0.0003    0.0001    0.0006
 ``core_offset``, 0.4 pF, read 1.5 cycles on    0.0099    0.0117    0.0052
 =============================================  ========  ========  ========
 
 The plain figure differs from that of ``core_offset`` because it is read five cycles later on
-the real load. The kicks themselves are large. In a scratch copy of the tt deck (commit ad35e2c,
+the real load. The kicks themselves are large. In a scratch copy of the tt deck (commit a0e9998,
 0.5 ns steps), RAP rose by 25 mV and RBP fell by 37 mV as the plates left the zero, and RAP
 moved by up to 5 mV at the next step. By the reading the rails have recovered, and the kicks
 shift either path's offset by less than a microvolt. Path A takes the larger share, which fits
