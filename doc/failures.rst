@@ -232,6 +232,21 @@ Fine search lost a code to the next input
    signoff/core.toml`` passes at commit 2c2eea4, with an A/B offset difference of 0.005 to
    0.012 mV without mismatch and 0.693 mV in the worst of the 20 samples (0.655 mV before).
 
+   With the residue reading and ``reltol=1e-4`` merged in (``signoff sim`` at commit cde84f8),
+   ``dc_fast`` reads 301 at -0.412 V and no
+   slip at all three corners (x = 301.047, 301.028 and 301.063 at tt, ss_cold and ff_hot), and
+   ``dc_slow`` none at tt (x = 301.038).
+
+Slow-mode code slip 0.014 LSB above a fine threshold (open)
+   ``dc_slow`` at ss_cold (``signoff sim`` at commit cde84f8) reads code 300 at -0.412 V,
+   where its held rails give x = 301.014, so ``code_slips_slow`` reads 1. The last fine decision
+   there compares S = 3*Ra + 13*Rb, which the held rails put at +2.7 mV, about 42 uV at FP-FN.
+   A fine comparator that decides the wrong way at 42 uV without mismatch has a systematic
+   offset or kick of that size. The fine search has had one repair (the two-gate hold switch
+   above), which took the error from about 0.1 LSB to a few hundredths. What remains has not
+   been traced yet, and the row stays open as ``adc:spec:code_slips_slow`` in
+   ``signoff/pending``.
+
 Rail settling figure that was the simulator's tolerance
    ``core_rails`` compares FP-FN 120 ns after each plate switch of a fast search with the same
    codes held for 2 us, and read 0.098 LSB at tt (0.008 at ss_cold, 0.030 at ff_hot) against
