@@ -734,68 +734,41 @@ Input common mode
 -----------------
 
 ``make dc-cm`` runs the fast DC test with both input pins moved 0.2 V below and 0.2 V above
-VCM (``sweeps/dc_cm.toml``, deck ``sweeps/dc_cm/dc_fast_cm.sp``) at ss_cold, where the input
-gates have the least drive, and at ff_hot. The pins then reach 0.225 V and 1.575 V at the ends
-of the range. The figures come from ``signoff sim sweeps/dc_cm.toml dc_fast_cm -j 2 -D
-worker=dac`` (configuration ``dc-cm-dac``) at commit 3669971, with the extracted core and the
-other cells as schematics. The four runs took 40 CPU-minutes, two at a time.
+VCM (``sweeps/dc_cm.toml``, deck ``sweeps/dc_cm/dc_fast_cm.sp``, which is ``dc_fast`` with the
+shift) at ss_cold, where the input gates have the least drive, and at ff_hot. The pins then
+reach 0.225 V and 1.575 V at the ends of the range. The figures come from ``make dc-cm``
+(``signoff sim sweeps/dc_cm.toml dc_fast_cm -j 2 -D worker=main``) at commit 9a0d77b, with the
+extracted core, the other cells as schematics and ``reltol=1e-4``. The four runs took about
+75 CPU-minutes, two at a time beside other work. The table gives the analog code x of each
+conversion, read on the held rails.
 
 .. list-table::
    :header-rows: 1
 
    * - Run
-     - Code 1
-     - Code 2
-     - Code 3
-     - Code 4
-     - Code 5
-     - Code 6
-     - Fit error (LSB)
+     - x of the six inputs (-0.950, -0.412, -0.001, 0.251, 0.637, 0.950 V)
+     - Residue error (LSB)
    * - ideal converter
-     - 25
-     - 301
-     - 511
-     - 640
-     - 838
-     - 998
+     - 25.600 301.056 511.488 640.512 838.144 998.400
      -
    * - ss_cold, VCM - 0.2 V
-     - 25
-     - 300
-     - 511
-     - 640
-     - 838
-     - 998
-     - 0.388
+     - 25.641 301.025 511.527 640.566 838.142 998.420
+     - 0.0525
    * - ss_cold, VCM + 0.2 V
-     - 25
-     - 300
-     - 511
-     - 640
-     - 838
-     - 998
-     - 0.388
+     - 25.645 301.030 511.535 640.565 838.148 998.423
+     - 0.0513
    * - ff_hot, VCM - 0.2 V
-     - 25
-     - 300
-     - 511
-     - 640
-     - 838
-     - 998
-     - 0.388
+     - 25.622 301.061 511.510 640.557 838.180 998.436
+     - 0.0164
    * - ff_hot, VCM + 0.2 V
-     - 25
-     - 300
-     - 511
-     - 640
-     - 838
-     - 998
-     - 0.388
+     - 25.628 301.067 511.516 640.556 838.183 998.439
+     - 0.0151
 
-All four runs give the codes of the nominal run at tt, including the known loss of one code at
--0.412 V by the fine search, so a common-mode offset of 0.2 V either way moves no code at
-these two corners. Only the codes and the fit are read; these runs do not read the held
-rails.
+Every run reads the codes 25, 301, 511, 640, 838 and 998 (the ideal codes), a fit error of
+0.345 LSB and no code slip. The analog codes move by less than 0.01 LSB against the nominal
+common mode at the same corner (``dc_fast`` at commit cde84f8 read 0.0517 LSB of residue
+error at ss_cold and 0.0171 at ff_hot), so the input common mode may sit anywhere within
+0.2 V of VCM.
 
 Checks outside both targets
 ---------------------------

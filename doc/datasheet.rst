@@ -43,8 +43,12 @@ DATA[9:0], VALID   digital    VDD levels                            10 fF load e
 =================  =========  ====================================  ==============================
 
 Full scale is +/-(VREFP - VREFN) = +/-1.0 V differential, so one LSB is 1.953 mV. The input
-common mode should stay within a few tens of millivolts of VCM, because the sampling switches
-and the comparator-side resets are referred to it.
+common mode may sit anywhere within 0.2 V of VCM. With both pins 0.2 V below or above VCM, at
+ss_cold and at ff_hot, every code of the fast DC test stays the ideal one and the analog codes
+move by less than 0.01 LSB (``make dc-cm`` at commit 9a0d77b, extracted core). Each input pin
+drives about 24 pF. To settle to 0.1 LSB within the tracking time, the source resistance of
+each pin must stay below 4 kohm in fast mode and 70 kohm in slow mode (``make input-source``,
+see the table below).
 
 Timing
 ------
