@@ -86,17 +86,19 @@ clocks of the pin table at every corner. Min and max are taken over the three co
 row says otherwise. The view column says what was simulated: "transistors" is the schematic of
 every block with the core extracted from its layout (capacitance only), "extracted" is the core
 alone as extracted, and "model" is the real-number model with parameters from block simulations
-of that corner or sample. Every figure comes from the CI run of commit a934dd7 (``.ci/run`` on
+of that corner or sample. Every figure comes from the CI run of commit a72c0c8 (``.ci/run`` on
 a clean clone with an empty HOME, ``signoff run signoff/adc.toml``) unless the row names another
-run, and the CI run of commit 8a3b47a gave the same figures. The nominal rows come from the
-same run's ``model_mismatch`` runs without mismatch, which the row ``model_dnl_nominal``
-judges. The spectrum run is ``make model-spectrum`` (``sweeps/model_spectrum.toml``) at commit
-9b3498d, which runs the same characterisation and model as ``model`` in both speeds
-without the transistor conversions. The loaded-bench attenuation rows come from ``signoff sim
-signoff/adc.toml cdac_transfer`` and ``cdac_transfer_slow`` at the three corners on commit
-8ea7e04, where both DACs carry a core, its bias and the coarse comparator or its dummy. They
-read the last coarse step, whose residue crosses zero, and sit 0.007 to 0.008 below the
-model's small-signal figure at every corner. The input source row comes from ``make
+run. That run had finished every bench, but not its planted faults, when the figures were read
+from its logs. The nominal rows come from the same run's ``model_mismatch`` runs without mismatch, which
+the row ``model_dnl_nominal`` judges. The spectrum run is ``make model-spectrum``
+(``sweeps/model_spectrum.toml``) at commit 9b3498d, before the hold switches and the speed
+switches of the core were changed, which runs the same characterisation and model as ``model``
+in both speeds without the transistor conversions. The loaded-bench attenuation rows come from
+``cdac_transfer`` and ``cdac_transfer_slow``, where both DACs carry a core, its bias and the
+coarse comparator or its dummy, and read the last coarse step, whose residue crosses zero. The
+analog-code rows read x = 16k + 16*Ra/(Ra - Rb) on the held rails of each transistor conversion
+(see the README), and judge it against the line through the in-range conversions of a bench.
+The input source row comes from ``make
 input-source`` (``signoff sim sweeps/input_source.toml input_source input_source_slow -j 1
 -D worker=dac``) at commit 7ebb4b1. A full-scale step through 4 kohm leaves 0.076 LSB of
 sampled charge at ss_cold and 0.0014 LSB at tt and ff_hot, and through 5 kohm 0.200 LSB at
@@ -111,44 +113,50 @@ sample rate                            fast / slow                    200 / 20  
 supply                                                    1.62        1.8         1.98        V
 temperature                                               -20         27          85          C
 code error, function bench             both speeds        0           0           0           LSB     transistors
-fit error of six DC inputs             fast               0.39        0.39        0.39        LSB     transistors
-fit error of six DC inputs             slow               0.39        0.39        0.39        LSB     transistors
-DNL, no mismatch                       fast               0.008       0.012       0.014       LSB     model, nominal
-DNL, no mismatch                       slow               0.010       0.015       0.021       LSB     model, nominal
-INL, no mismatch                       fast               0.019       0.033       0.040       LSB     model, nominal
-INL, no mismatch                       slow               0.027       0.040       0.058       LSB     model, nominal
-DNL, worst of 10 mismatch samples      tt, both speeds                            0.596       LSB     model
-INL, worst of 10 mismatch samples      tt, both speeds                            0.574       LSB     model
+fit error of six DC inputs             fast               0.34        0.34        0.34        LSB     transistors
+fit error of six DC inputs             slow               0.34        0.34        0.39        LSB     transistors
+analog-code error of six DC inputs     fast               0.017       0.028       0.052       LSB     transistors
+analog-code error of six DC inputs     slow               0.010       0.018       0.034       LSB     transistors
+analog-code error, function bench      both speeds        0.027       0.037       0.051       LSB     transistors
+step of x at a coarse transition       fast, 3 steps      0.017       0.019       0.055       LSB     transistors
+channel memory, alternating channels   fast               0.005       0.015       0.048       LSB     transistors
+DNL, no mismatch                       fast               0.008       0.016       0.023       LSB     model, nominal
+DNL, no mismatch                       slow               0.009       0.017       0.026       LSB     model, nominal
+INL, no mismatch                       fast               0.019       0.035       0.044       LSB     model, nominal
+INL, no mismatch                       slow               0.024       0.041       0.062       LSB     model, nominal
+DNL, worst of 10 mismatch samples      tt, both speeds                            0.489       LSB     model
+INL, worst of 10 mismatch samples      tt, both speeds                            0.474       LSB     model
 missing codes, 10 mismatch samples     tt, both speeds                            0           codes   model
-SNDR, 99.6 kHz at -0.5 dBFS            fast               59.09       60.44       60.87       dB      model
-SFDR, 99.6 kHz at -0.5 dBFS            fast               82.34       83.88       83.88       dB      model
-ENOB, 99.6 kHz at -0.5 dBFS            fast               9.52        9.75        9.82        bits    model
+SNDR, 99.6 kHz at -0.5 dBFS            fast               59.15       60.46       60.82       dB      model
+SFDR, 99.6 kHz at -0.5 dBFS            fast               81.97       83.37       83.37       dB      model
+ENOB, 99.6 kHz at -0.5 dBFS            fast               9.53        9.75        9.81        bits    model
 SNDR, 9.96 kHz at -0.5 dBFS            slow               59.40       60.57       61.02       dB      model, spectrum run
 SFDR, 9.96 kHz at -0.5 dBFS            slow               82.50       83.44       83.44       dB      model, spectrum run
-model against transistor codes         six DC inputs      1           1           1           LSB     model, transistors
-A/B offset difference of the core      no mismatch        0.003       0.004       0.006       mV      extracted
-A/B offset difference, 20 samples      tt                                         0.655       mV      extracted
-residue gain at the rails              fast               6.00        7.57        9.18                extracted
+model against transistor codes         six DC inputs      0           0           0           LSB     model, transistors
+A/B offset difference of the core      no mismatch        0.005       0.010       0.012       mV      extracted
+A/B offset difference, 20 samples      tt                                         0.581       mV      extracted
+A/B offset held after a fine search    no mismatch        0.0018      0.0065      0.0102      mV      extracted
+residue gain at the rails              fast               6.00        7.57        9.19                extracted
 residue gain at the rails              slow               6.58        8.35        10.20               extracted
 CDAC attenuation, differential         both arrays        0.531       0.556       0.580               model characterisation
 CDAC attenuation, loaded bench         fast               0.524       0.549       0.572               extracted core as load
 CDAC attenuation, loaded bench         slow               0.572       0.595       0.616               extracted core as load
 input source resistance, 0.1 LSB       fast / slow                                4 / 70      kohm    CDACs, extracted core as load
-power, converter                       fast, 200 kS/s     60.3        70.1        84.9        uW      transistors
-power, converter                       slow, 20 kS/s      8.7         10.2        16.7        uW      transistors
+power, converter                       fast, 200 kS/s     60.4        70.3        85.2        uW      transistors
+power, converter                       slow, 20 kS/s      8.7         10.2        16.8        uW      transistors
 power, sequencer (flow estimate)       4 MHz / 400 kHz                24.6 / 2.5              uW      routed netlist
 =====================================  =================  ==========  ==========  ==========  ======  ==============
 
-The power rows of the specification are judged at tt: at most 100 uW fast (met, 70.1 uW) and at
+The power rows of the specification are judged at tt: at most 100 uW fast (met, 70.3 uW) and at
 most 16 uW slow (met, 10.2 uW). The 10 uW slow-mode stretch goal is missed by 0.2 uW. The
 converter's power is the average over whole conversions of the VDD, VREFP, VREFN and VCM
 currents times their voltages, plus IBIAS times VDD. The code error, the fit error and the model
-agreement are judged on the converter as the specification asks; the model's codes differ from
-the transistor codes by 1 LSB only at -0.412 V, where the transistor converter reads 300 against
-the model's 301 (ideal 301). That input sits 0.06 LSB above a transition. The held rails of
-that conversion give an analog code of 301.02 at ngspice's default relative tolerance of 1e-3
-and at 1e-4 alike, so it is the transistor converter's fine search that loses the code there
-(scratch runs of the first two conversions of ``dc_fast`` at tt, extracted core).
+agreement are judged on the converter as the specification asks. Six whole codes through a
+best-fit line read 0.35 LSB even for an ideal converter, so the analog-code rows carry the
+linearity evidence. The fine search quantises x to the code below it
+in every conversion except three, each within 0.06 LSB above a fine threshold: -0.412 V in
+slow mode at ss_cold and ff_hot (x = 301.014 and 301.052, code 300) and 0.0507 V at ss_cold
+(x = 538.011, code 537). These are open items.
 
 Linearity and dynamic performance
 ---------------------------------
@@ -185,9 +193,9 @@ Power
 =============================  ==========  ==========  ==========================================
 item                           fast        slow        source
 =============================  ==========  ==========  ==========================================
-converter, tt                  70.1 uW     10.2 uW     ``function`` bench, transistors
-converter, ss_cold             60.3 uW     8.7 uW      ``function`` bench, transistors
-converter, ff_hot              84.9 uW     16.7 uW     ``function`` bench, transistors
+converter, tt                  70.3 uW     10.2 uW     ``function`` bench, transistors
+converter, ss_cold             60.4 uW     8.7 uW      ``function`` bench, transistors
+converter, ff_hot              85.2 uW     16.8 uW     ``function`` bench, transistors
 sequencer, typical library     24.6 uW     2.5 uW      ``logic_flow``, routed netlist in OpenSTA
 =============================  ==========  ==========  ==========================================
 
@@ -257,8 +265,11 @@ These items are open in ``signoff/pending`` and are written down there with thei
 - At ss_cold in fast mode the held rails keep 0.56% of the previous conversion against the 0.3%
   target. The model carries it as its hold memory.
 - The model's DAC weights are measured in fast mode only.
-- The continuous-integration run takes about 28 min of wall time and 189 min of CPU on 8 cores,
-  over its 180 CPU-minute budget.
+- The continuous-integration run takes more than 100 min of wall time on 8 cores, far over its
+  30 min and 180 CPU-minute budget, since the residue rows need a tighter tolerance and the
+  coarse deck.
+- Three conversions slip one code a few hundredths of an LSB above a fine threshold (slow mode
+  at ss_cold and ff_hot, fast mode at ss_cold in the function bench).
 - The coarse DACs, the fine DAC, the comparators and the bias are not drawn, and the sequencer's
   flow checks routing, antennas and timing but not LVS. Its timing uses one nominal RC corner
   at both library corners.

@@ -118,8 +118,9 @@ bench or run that covers the row today, or says plainly that it is not covered y
        conversions, its mismatch samples and the sequencer's flow: 30 min 1 s and 207 min 29 s
        (commit 8a3b47a) and 30 min 8 s and 211 min 6 s (commit 8586287), over the budget.
        After the cuts above: 29 min 2 s and 186 min 34 s (commit 865010e), and 28 min 1 s and
-       188 min 38 s with the CDAC step rows (commit a934dd7), still over. The overrun is open
-       as ``ci_time``.
+       188 min 38 s with the CDAC step rows (commit a934dd7), still over. With the residue rows
+       at ``reltol=1e-4`` and the ``coarse`` deck: more than 100 minutes of wall time (the run had not ended when these figures were read, so its CPU total is not known) (commit a72c0c8). The overrun
+       is open as ``ci_time``.
    * - R11
      - The DNL roll-up added per-sample constants (A/B offset difference, compression) in
        quadrature, though they repeat at every coarse transition of a sample.
@@ -169,7 +170,9 @@ bench or run that covers the row today, or says plainly that it is not covered y
        while the switch is open (see the design failures).
      - ``code_slips_fast``, ``code_slips_slow`` and ``code_slips_function`` at every corner.
        ``dc_fast`` reads code 301 at -0.412 V and no slip at any corner (``signoff sim`` at
-       commit cde84f8).
+       commit cde84f8). A residual error of a few hundredths of an LSB still slips one code in
+       ``dc_slow`` at ss_cold and ff_hot and one in ``function`` at ss_cold (CI run of commit
+       a72c0c8), and both rows are open in ``signoff/pending``.
    * - R16
      - The coarse DACs' attenuation is 0.531 to 0.606, not 0.65, and their block benches
        loaded the plates with an ideal capacitor or nothing.

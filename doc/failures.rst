@@ -237,15 +237,18 @@ Fine search lost a code to the next input
    slip at all three corners (x = 301.047, 301.028 and 301.063 at tt, ss_cold and ff_hot), and
    ``dc_slow`` none at tt (x = 301.038).
 
-Slow-mode code slip 0.014 LSB above a fine threshold (open)
+Codes slip a few hundredths of an LSB above a fine threshold (open)
    ``dc_slow`` at ss_cold (``signoff sim`` at commit cde84f8) reads code 300 at -0.412 V,
    where its held rails give x = 301.014, so ``code_slips_slow`` reads 1. The last fine decision
    there compares S = 3*Ra + 13*Rb, which the held rails put at +2.7 mV, about 42 uV at FP-FN.
    A fine comparator that decides the wrong way at 42 uV without mismatch has a systematic
-   offset or kick of that size. The fine search has had one repair (the two-gate hold switch
+   offset or kick of that size. The CI run of commit a72c0c8 shows two more slips of the same
+   kind: ``dc_slow`` at ff_hot reads 300 where x = 301.052, and ``function`` at ss_cold reads
+   537 at 0.0507 V where x = 538.011 (fast mode). The slow-mode slip at ff_hot is the largest,
+   0.05 LSB, and the hold nodes float for up to 15 us there during the search, so leakage of
+   the held rails is one suspect. The fine search has had one repair (the two-gate hold switch
    above), which took the error from about 0.1 LSB to a few hundredths. What remains has not
-   been traced yet, and the row stays open as ``adc:spec:code_slips_slow`` in
-   ``signoff/pending``.
+   been traced yet, and both rows stay open in ``signoff/pending``.
 
 Rail settling figure that was the simulator's tolerance
    ``core_rails`` compares FP-FN 120 ns after each plate switch of a fast search with the same
@@ -604,3 +607,11 @@ Continuous integration over its time budget (open)
    runs take about three quarters of it, and a conversion costs about 2,000 time points in
    every bench, because the amplifiers settle after every comparator clock and every DAC
    step. Still open.
+
+   The residue rows then raised the cost. They need the converter decks at ``reltol=1e-4``
+   (about 65% more CPU on each), the new ``coarse`` deck converts 18 times at each corner
+   (about 46 CPU minutes at tt), and the transfer benches carry a core as their load. In the
+   run below signoff started the benches of the locked rows first and ``coarse``, which only
+   own rows use, about 30 minutes later, so ``coarse`` set the end of the run.
+   ``.ci/run`` on a clean clone of commit a72c0c8 took more than 100 minutes of wall time (the run had not ended when these figures were read, so its CPU total is not known), part of it beside other
+   simulations on the same machine.

@@ -22,10 +22,12 @@ offset difference between the two paths reaches the code.
 
 ## Results
 
-The figures below come from one run of `.ci/run` on a clean clone of commit a934dd7 with an
+The figures below come from one run of `.ci/run` on a clean clone of commit a72c0c8 with an
 empty HOME (`signoff run signoff/core.toml` and `signoff/adc.toml`, figures in
-`build/signoff/*/spec/values.csv` and in each run's log). Both configurations end with
-`SIGNOFF PASS`. The transistor benches simulate the schematics of the coarse DACs, comparators,
+`build/signoff/*/spec/values.csv` and in each run's log). `signoff/core.toml` ends with `SIGNOFF PASS`. `signoff/adc.toml` ends with `SIGNOFF FAIL`,
+because `code_slips_function` missed at ss_cold and was not yet on the pending list, so `.ci/run`
+exited 1 on that commit. Both slip rows are now in `signoff/pending`, and no full run has been
+made since. The transistor benches simulate the schematics of the coarse DACs, comparators,
 fine DAC and bias with the kit's device models, junction areas and estimated wire loads of the
 top-level routes, and the core as extracted from its layout (capacitance only). The model rows
 run the real-number model with parameters that the same run measured on those netlists at the
@@ -36,51 +38,65 @@ and ff_hot (1.98 V, 85 C).
 | --- | --- | --- | --- | --- | --- | --- | --- |
 | function_typical | code error, both speeds | transistors | at most 4 LSB | 0 | | | met |
 | function_corners | code error, both speeds | transistors | at most 4 LSB | 0 | 0 | 0 | met |
-| linearity_fast | fit error of six DC inputs, fast | transistors | at most 1.5 LSB | 0.39 | 0.39 | 0.39 | met |
-| linearity_slow | fit error of six DC inputs, slow | transistors | at most 1.5 LSB | 0.39 | 0.39 | 0.39 | met |
-| core_offset | A/B offset difference, no mismatch | extracted | at most 1.0 mV | 0.004 | 0.003 | 0.006 | met |
-| core_offset_mismatch | worst of 20 fixed-seed samples | extracted | at most 1.0 mV | 0.655 | | | met |
-| model_sndr | SNDR, fast, 99.6 kHz at -0.5 dBFS | model | at least 56 dB | 60.44 | 60.87 | 59.09 | met |
-| model_sfdr | SFDR, same record | model | at least 68 dB | 83.88 | 82.34 | 83.01 | met (stretch) |
-| model_agreement | model against transistor codes, six DC inputs | model, transistors | at most 2 LSB | 1 | 1 | 1 | met |
-| model_dnl | worst DNL of 10 samples, both speeds | model | at most 0.9 LSB | 0.596 | | | met |
+| linearity_fast | fit error of six DC inputs, fast | transistors | at most 1.5 LSB | 0.345 | 0.345 | 0.345 | met |
+| linearity_slow | fit error of six DC inputs, slow | transistors | at most 1.5 LSB | 0.345 | 0.388 | 0.388 | met |
+| core_offset | A/B offset difference, no mismatch | extracted | at most 1.0 mV | 0.010 | 0.012 | 0.005 | met |
+| core_offset_mismatch | worst of 20 fixed-seed samples | extracted | at most 1.0 mV | 0.581 | | | met |
+| model_sndr | SNDR, fast, 99.6 kHz at -0.5 dBFS | model | at least 56 dB | 60.46 | 60.82 | 59.15 | met |
+| model_sfdr | SFDR, same record | model | at least 68 dB | 83.37 | 83.11 | 81.97 | met (stretch) |
+| model_agreement | model against transistor codes, six DC inputs | model, transistors | at most 2 LSB | 0 | 0 | 0 | met |
+| model_dnl | worst DNL of 10 samples, both speeds | model | at most 0.9 LSB | 0.489 | | | met |
 | model_missing_codes | missing codes, 10 samples, both speeds | model | 0 | 0 | | | met |
-| model_dnl_nominal (own row) | DNL without mismatch, both speeds | model | at most 0.1 LSB | 0.015 | 0.021 | 0.010 | met |
-| power_fast | power at 200 kS/s | transistors | at most 100 uW | 70.1 | 60.3 | 84.9 | met (judged at tt) |
-| power_slow | power at 20 kS/s | transistors | at most 16 uW | 10.2 | 8.7 | 16.7 | met (judged at tt) |
+| model_dnl_nominal (own row) | DNL without mismatch, both speeds | model | at most 0.1 LSB | 0.017 | 0.026 | 0.009 | met |
+| power_fast | power at 200 kS/s | transistors | at most 100 uW | 70.3 | 60.4 | 85.2 | met (judged at tt) |
+| power_slow | power at 20 kS/s | transistors | at most 16 uW | 10.2 | 8.7 | 16.8 | met (judged at tt) |
 | power_slow_stretch | power at 20 kS/s | transistors | at most 10 uW | 10.2 | | | missed (stretch) |
 | logic_bench | failures of the sequencer testbench around the model | RTL, model | 0 | 0 | | | met |
 | logic_reset | sequencer outputs unknown after reset, Icarus | RTL | 0 | 0 | | | met |
 | logic_setup_slack | worst setup slack, slow and fast corners, 5% derate | routed netlist | at least 0 ns | 8.10 | | | met |
 | logic_hold_slack | worst hold slack, same | routed netlist | at least 0 ns | 0.216 | | | met |
 | logic_route | detailed-route and antenna violations | routed layout | 0 | 0 | | | met |
-| cdac_aux_step (own row) | step between the residues of CDAC B and A | schematic | 30.6 to 31.9 mV | 31.25 | 31.25 | 31.25 | met |
-| cdac_steps_fast (own row) | largest coarse-step error of both DACs, fast | schematic | at most 0.1 LSB | 0.0002 | 0.0002 | 0.0001 | met |
-| cdac_steps_slow (own row) | largest coarse-step error of both DACs, slow | schematic | at most 0.1 LSB | 0.0003 | 0.0002 | 0.0004 | met |
+| cdac_aux_step (own row) | step between the residues of CDAC B and A, loaded by the core | schematic, extracted core | 30.6 to 31.9 mV | 31.26 | 31.27 | 31.26 | met |
+| cdac_steps_fast (own row) | largest coarse-step error of both DACs, fast | schematic, extracted core | at most 0.1 LSB | 0.043 | 0.063 | 0.019 | met |
+| cdac_steps_slow (own row) | largest coarse-step error of both DACs, slow | schematic, extracted core | at most 0.1 LSB | 0.0021 | 0.0031 | 0.0016 | met |
+| residue_fast (own row) | largest residue error of six DC inputs, fast | transistors | at most 0.3 LSB | 0.028 | 0.052 | 0.017 | met |
+| residue_slow (own row) | the same, slow | transistors | at most 0.3 LSB | 0.018 | 0.034 | 0.010 | met |
+| residue_function (own row) | the same, function bench, both speeds on one line | transistors | at most 0.3 LSB | 0.037 | 0.051 | 0.027 | met |
+| code_slips_fast (own row) | codes other than floor(x), fast | transistors | 0 | 0 | 0 | 0 | met |
+| code_slips_slow (own row) | the same, slow | transistors | 0 | 0 | 1 | 1 | missed at ss_cold, ff_hot (pending) |
+| code_slips_function (own row) | the same, function bench | transistors | 0 | 0 | 1 | 0 | missed at ss_cold (pending) |
+| coarse_step (own row) | largest step of x across three coarse transitions, fast | transistors | at most 0.25 LSB | 0.019 | 0.055 | 0.017 | met |
+| channel_memory (own row) | change of a channel's x after the other channel, fast | transistors | at most 0.1 LSB | 0.015 | 0.048 | 0.005 | met |
+| core_search_offset (own row) | A/B offset difference held after a fine search | extracted core, fine DAC | at most 1.0 mV | 0.0065 | 0.0102 | 0.0018 | met |
+
+The residue rows judge the analog code of each conversion, x = 16k + 16*Ra/(Ra - Rb), where k
+is the coarse code and Ra and Rb are the held rail differences of amplifiers A and B, read
+after the hold switches open and before the fine plates move. The fine search only quantises
+x, so its distance from the line through the in-range conversions shows the converter's own
+error to a few hundredths of an LSB, well below the 0.35 LSB floor that six whole codes leave.
+An over-range conversion is judged by its clipped code alone. The converter decks run at a
+relative tolerance of 1e-4, because at the default 1e-3 x moved by up to 0.08 LSB (the
+tolerance study is in `doc/failures.rst`).
 
 The Schreier figure of merit, SNDR + 10 log10((fs/2)/P), taken from the model's SNDR at tt and
-the converter's power at tt (sequencer excluded), is 152.0 dB in fast mode (60.44 dB, 70.1 uW,
-this run) and 150.5 dB in slow mode (60.57 dB from `make model-spectrum` at commit
-9b3498d, 10.2 uW from this run).
+the converter's power at tt (sequencer excluded), is 152.0 dB in fast mode (60.46 dB, 70.3 uW,
+this run).
 
-The model's codes differ from the transistors' by 1 LSB at -0.412 V at every corner, where the
-transistor benches read 300 and the model 301 (the ideal code). That input lies 0.06 LSB above
-the transition, and the held rails of the transistor conversion give an analog code of 301.02
-at a relative tolerance of 1e-3 and of 1e-4 alike, so the transistor converter's fine search
-loses the code there (scratch runs at tt, recorded in `doc/failures.rst`). Both configurations
+Every transistor bench now converts -0.412 V, 0.06 LSB above a fine threshold, to the ideal
+code 301 in fast mode at every corner, where it read 300 before the hold switches became two
+gates with their middle node on the rail (`doc/failures.rst`). A residual error of a few hundredths of an LSB
+remains. It slips one code in `dc_slow` at ss_cold and ff_hot (x = 301.014 and 301.052 read 300)
+and one in `function` at ss_cold (x = 538.011 reads 537), and both rows are open. Both configurations
 ran their planted faults and caught them: the sequencer's register pair without reset
 (`logic_reset`), the auxiliary unit of the coarse DAC on the wrong phase (`cdac_aux_step`), the
 auxiliary unit drawn as two units (`model_dnl_nominal`, through the model's measured DAC
 weights), and the B- hold switch drawn on the B+ path (LVS of the core).
 
-That run took 28 min 1 s of wall time and 188 min 38 s of CPU on 8 cores, over the budget of
-180 CPU minutes (the run of commit 865010e, without the two CDAC step rows, took 29 min 2 s and
-186 min 34 s). The DC benches run a sequencer built with a 4-cycle reset hold-off, the model's
-planted fault reruns three nominal characterisations instead of ten mismatch samples, the CDAC
-transfer bench is split by speed with a longer largest step, and `core_offset` starts from
-guesses for the bias lines. Together these took about 10 CPU minutes off the 196 min 40 s of
-commit 642da18. By their run times the twelve converter runs take about three quarters of the
-CPU, and the overrun stands as `ci_time` in `signoff/pending`.
+That run took more than 100 minutes of wall time (the run had not ended when these figures were read, so its CPU total is not known) on 8 cores, against the budget of 30 minutes and 180 CPU minutes
+(the run of commit a934dd7, before the residue rows, took 28 min 1 s and 188 min 38 s). The
+residue rows need the converter decks at a relative tolerance of 1e-4, which costs about 65%
+more CPU on each, and the new `coarse` deck converts 18 times at each corner (about 46 CPU
+minutes at tt). The overrun stands as `ci_time` in `signoff/pending`.
 
 `signoff/core.toml` signs off the drawn core on its own: DRC in both decks, LVS, extraction,
 `core_offset` at the three corners and over the 20 samples, and the planted layout slip. The
@@ -93,9 +109,9 @@ The residue amplifiers' gain at the rails (`core_offset`, extracted) is 7.57 fas
 slow at tt, 9.18 and 10.20 at ss_cold, and 6.00 and 6.58 at ff_hot, inside the 5.5 to 11
 window. The datasheet is `doc/datasheet.rst`, the design notes of the core are in
 `doc/core.rst`, and the crossed corners and mismatch runs in `doc/corners.rst`. The open items
-of the plan (the core's area, its slow-mode interpolation and rail settling, the coarse DACs'
-attenuation, the hold settling at ss_cold and the fast-only DAC weights of the model) are in
-`signoff/pending` and in `doc/failures.rst`.
+(the slow-mode code slip at ss_cold, the core's area, its slow-mode interpolation, the drift of
+the coarse DACs' top plates under the core's load, the hold settling at ss_cold and the
+fast-only DAC weights of the model) are in `signoff/pending` and in `doc/failures.rst`.
 
 ## Set-up and use
 
