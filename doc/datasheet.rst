@@ -88,8 +88,7 @@ every block with the core extracted from its layout (capacitance only), "extract
 alone as extracted, and "model" is the real-number model with parameters from block simulations
 of that corner or sample. Every figure comes from the CI run of commit a72c0c8 (``.ci/run`` on
 a clean clone with an empty HOME, ``signoff run signoff/adc.toml``) unless the row names another
-run. That run had finished every bench, but not its planted faults, when the figures were read
-from its logs. The nominal rows come from the same run's ``model_mismatch`` runs without mismatch, which
+run. The nominal rows come from the same run's ``model_mismatch`` runs without mismatch, which
 the row ``model_dnl_nominal`` judges. The spectrum run is ``make model-spectrum``
 (``sweeps/model_spectrum.toml``) at commit 9b3498d, before the hold switches and the speed
 switches of the core were changed, which runs the same characterisation and model as ``model``
@@ -265,8 +264,8 @@ These items are open in ``signoff/pending`` and are written down there with thei
 - At ss_cold in fast mode the held rails keep 0.56% of the previous conversion against the 0.3%
   target. The model carries it as its hold memory.
 - The model's DAC weights are measured in fast mode only.
-- The continuous-integration run takes more than 100 min of wall time on 8 cores, far over its
-  30 min and 180 CPU-minute budget, since the residue rows need a tighter tolerance and the
+- The continuous-integration run took 101 min of wall time and 480 CPU minutes on 8 cores, far
+  over its 30 min and 180 CPU-minute budget, since the residue rows need a tighter tolerance and the
   coarse deck.
 - Three conversions slip one code a few hundredths of an LSB above a fine threshold (slow mode
   at ss_cold and ff_hot, fast mode at ss_cold in the function bench).

@@ -119,7 +119,7 @@ bench or run that covers the row today, or says plainly that it is not covered y
        (commit 8a3b47a) and 30 min 8 s and 211 min 6 s (commit 8586287), over the budget.
        After the cuts above: 29 min 2 s and 186 min 34 s (commit 865010e), and 28 min 1 s and
        188 min 38 s with the CDAC step rows (commit a934dd7), still over. With the residue rows
-       at ``reltol=1e-4`` and the ``coarse`` deck: more than 100 minutes of wall time (the run had not ended when these figures were read, so its CPU total is not known) (commit a72c0c8). The overrun
+       at ``reltol=1e-4`` and the ``coarse`` deck: 101 min 24 s of wall time and 480 min 19 s of CPU (commit a72c0c8). The overrun
        is open as ``ci_time``.
    * - R11
      - The DNL roll-up added per-sample constants (A/B offset difference, compression) in

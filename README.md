@@ -24,10 +24,11 @@ offset difference between the two paths reaches the code.
 
 The figures below come from one run of `.ci/run` on a clean clone of commit a72c0c8 with an
 empty HOME (`signoff run signoff/core.toml` and `signoff/adc.toml`, figures in
-`build/signoff/*/spec/values.csv` and in each run's log). `signoff/core.toml` ends with `SIGNOFF PASS`. `signoff/adc.toml` ends with `SIGNOFF FAIL`,
-because `code_slips_function` missed at ss_cold and was not yet on the pending list, so `.ci/run`
-exited 1 on that commit. Both slip rows are now in `signoff/pending`, and no full run has been
-made since. The transistor benches simulate the schematics of the coarse DACs, comparators,
+`build/signoff/*/spec/values.csv` and in each run's log). `signoff/core.toml` ended with
+`SIGNOFF PASS` and `signoff/adc.toml` with `SIGNOFF FAIL` (28 of 30 spec items), so `.ci/run`
+exited 1. `code_slips_function` missed at ss_cold and was not on that commit's pending list,
+and `code_slips_slow` missed at ss_cold and ff_hot. Both slip rows are now in `signoff/pending`.
+The transistor benches simulate the schematics of the coarse DACs, comparators,
 fine DAC and bias with the kit's device models, junction areas and estimated wire loads of the
 top-level routes, and the core as extracted from its layout (capacitance only). The model rows
 run the real-number model with parameters that the same run measured on those netlists at the
@@ -92,7 +93,7 @@ ran their planted faults and caught them: the sequencer's register pair without 
 auxiliary unit drawn as two units (`model_dnl_nominal`, through the model's measured DAC
 weights), and the B- hold switch drawn on the B+ path (LVS of the core).
 
-That run took more than 100 minutes of wall time (the run had not ended when these figures were read, so its CPU total is not known) on 8 cores, against the budget of 30 minutes and 180 CPU minutes
+That run took 101 min 24 s of wall time and 480 min 19 s of CPU on 8 cores, against the budget of 30 minutes and 180 CPU minutes
 (the run of commit a934dd7, before the residue rows, took 28 min 1 s and 188 min 38 s). The
 residue rows need the converter decks at a relative tolerance of 1e-4, which costs about 65%
 more CPU on each, and the new `coarse` deck converts 18 times at each corner (about 46 CPU
