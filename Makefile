@@ -83,7 +83,7 @@ SWEEP_WORKER ?= main
 CROSSED_OUT := build/signoff/crossed-$(SWEEP_WORKER)
 MISMATCH_OUT := build/signoff/mismatch-$(SWEEP_WORKER).sim.dc_fast
 
-.PHONY: crossed mismatch core-corners dc-cm input-source model-spectrum datasheet-plots
+.PHONY: crossed mismatch core-corners dc-cm input-source power-up model-spectrum datasheet-plots
 
 crossed:
 	status=0; \
@@ -155,6 +155,32 @@ layout:
 .PHONY: layout-png
 layout-png: layout
 	$(PYTHON) layout/render.py build/gds/ltadc_core.gds doc/ltadc_core.png --width 900
+
+# Power-up with RST_N released at several times (seconds) after VDD reaches 1.62 V, at the
+# sign-off corners: twelve fast runs of about 10 CPU minutes and twelve slow runs of 10 to 20.
+# Each run's codes and analog codes are listed from its logs.
+POWER_UP_FAST_RELEASES ?= 1e-6,5e-6,10e-6,20e-6
+POWER_UP_SLOW_RELEASES ?= 1e-6,50e-6,100e-6,200e-6
+POWER_UP_OUT := build/signoff/power-up-$(SWEEP_WORKER).sim
+
+power-up: seq layout
+	status=0; \
+	for speed in fast slow; do \
+		case $$speed in fast) releases=$(POWER_UP_FAST_RELEASES) ;; *) releases=$(POWER_UP_SLOW_RELEASES) ;; esac; \
+		out=$(POWER_UP_OUT).power_up_$${speed}_release/spec; \
+		signoff sim sweeps/power_up.toml power_up_$${speed}_release --at release=$$releases -j 6 \
+			-D worker=$(SWEEP_WORKER) || status=$$?; \
+		test -s $$out/values.csv || status=1; \
+		column -t -s, $$out/values.csv; \
+		echo "codes and analog codes of the first three conversions"; \
+		for run in $$out/power_up_$${speed}_release/*; do \
+			figures=$$(cat $$run/run.log $$run/post.log 2>/dev/null \
+				| awk '/^(code|x)_[1-3] = / { printf " %s=%g", $$1, $$3 }'); \
+			echo "$$(basename $$run):$$figures"; \
+			test $$(echo $$figures | wc -w) -eq 6 || status=1; \
+		done; \
+	done; \
+	exit $$status
 
 # The model's sine figures in both speeds at the three corners (sweeps/model_spectrum.toml).
 SPECTRUM_OUT := build/signoff/model-spectrum-$(SWEEP_WORKER).sim.model_spectrum

@@ -12,6 +12,7 @@ DC linearity of the whole converter in fast mode: six inputs against their best-
 
 .include $ROOT/cells/ltadc_analog.spice
 .model ltadc_seq_model d_cosim(simulation="$ROOT/build/seq_short/ltadc_seq_short.so" delay=500p)
+.include $ROOT/benches/ltadc_supplies.inc
 .include $ROOT/benches/ltadc_dut.inc
 
 Vclk clk_src clk_run pulse(0 {vdd} {tf-1n} 2n 2n {tf/2-2n} {tf} 4)

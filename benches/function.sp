@@ -14,6 +14,7 @@ Function of the whole converter: fast, over-range, slow after a speed change, fa
 
 .include $ROOT/cells/ltadc_analog.spice
 .model ltadc_seq_model d_cosim(simulation="$ROOT/build/seq/ltadc_seq.so" delay=500p)
+.include $ROOT/benches/ltadc_supplies.inc
 .include $ROOT/benches/ltadc_dut.inc
 
 * clock: 2 ns edges centred on k*tf and m*ts, switched while both clocks are low

@@ -2,26 +2,21 @@
 *
 * The deck defines the ideal sources vinp_src, vinn_src, clk_src, start_src, rstn_src and
 * speed_src, the model ltadc_seq_model (d_cosim, whose path needs $ROOT), and includes
-* cells/ltadc_analog.spice. Sequencer vectors, most significant bit first:
+* cells/ltadc_analog.spice and the supplies (benches/ltadc_supplies.inc, or ramped sources of
+* the same names). Sequencer vectors, most significant bit first:
 *   din  = cmp_fine cmp_coarse speed start rst_n clk
 *   code = valid data[9:0]
 *   ctrl = spd cmp_fine_clk fdac_code[5:0] fdac_zero fdac_rst hold_trk cmp_coarse_clk
 *          cdac_aux cdac_dn[6:1] cdac_up[5:1] cdac_trk cdac_rst
 
 * supplies and references
-Vvdd vdd_src 0 {vdd}
 Rvdd vdd_src vdd 1
 Vvss vss 0 0
-Vvrefp vrefp_src 0 {vrefp}
 Rvrefp vrefp_src vrefp 100
-Vvrefn vrefn_src 0 {vrefn}
 Rvrefn vrefn_src vrefn 100
-Vvcm vcm_src 0 {vcm}
 Rvcm vcm_src vcm 1k
 
-* bias current from its own copy of the supply, so that I(Vvdd) leaves it out
-Vibias_sup ibias_sup 0 {vdd}
-Iibias ibias_sup ibias {ibias}
+* bias current source impedance
 Ribias ibias_sup ibias 10meg
 Cibias ibias_sup ibias 1p
 

@@ -302,6 +302,17 @@ def test_coarse_log(tmp_path, capsys):
     assert float(values["x_10"]) == pytest.approx(130.4)
 
 
+def test_power_up_log(tmp_path, capsys):
+    vin = 0.5 + 1 / 1024
+    pairs = [(vin, 807), (vin, 768), (vin, 768)]
+    status, out = run(tmp_path, "power_up", log(pairs, analog=[809.60, 768.54, 768.53]), capsys)
+    assert status == 0
+    values = post.read_values(out)
+    assert values["code_error_lsb"] == "39"
+    assert float(values["x_error_lsb"]) == pytest.approx(809.60 - 768.5, abs=1e-4)
+    assert float(values["x_3"]) == pytest.approx(768.53)
+
+
 FUNCTION_LOG = log(FUNCTION_PAIRS, analog=FUNCTION_X)
 BROKEN_LOGS = {
     "missing code": ("function", FUNCTION_LOG.replace("code_2 = 1.140000e+02\n", "")),

@@ -220,6 +220,10 @@ def figures(kind, values):
         lines.append(("coarse_step_lsb", f"{max(abs(step) for step in steps):.4f}"))
         lines += [(f"step_{index}_lsb", f"{step:.4f}") for index, step in enumerate(steps, start=1)]
         lines.append(("channel_memory_lsb", f"{channel_memory_lsb(inputs[mux], analog[mux]):.4f}"))
+    elif kind == "power_up":
+        lines.append(("code_error_lsb", f"{code_error_lsb(inputs, codes, full_scale):g}"))
+        error = analog - ideal_level(inputs, full_scale)
+        lines.append(("x_error_lsb", f"{float(np.max(np.abs(error))):.4f}"))
     else:
         if kind == "function":
             lines.append(("code_error_lsb", f"{code_error_lsb(inputs, codes, full_scale):g}"))
@@ -233,7 +237,7 @@ def figures(kind, values):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("figure", choices=["function", "dc", "coarse"])
+    parser.add_argument("figure", choices=["function", "dc", "coarse", "power_up"])
     parser.add_argument("log", nargs="?", help="default: $SIGNOFF_DIR/run.log")
     args = parser.parse_args(argv)
 
