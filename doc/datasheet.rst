@@ -72,10 +72,43 @@ cycle     event
 ========  =========================================================================================
 
 The input is tracked from cycle 12 to the next sampling edge (2.0 us in fast mode), so a
-multiplexer can switch as soon as the previous sample has been taken. SPEED is registered only
-between frames. After the registered speed changes, and after RST_N, the sequencer ignores
-START for 80 cycles of the new clock (20 us fast, 200 us slow) while the bias lines settle.
-RST_N aborts a conversion at any cycle and returns every switch to tracking.
+multiplexer can switch once the input switches have opened at the fall of cycle 0. SPEED is
+registered only between frames. After the registered speed changes, and after RST_N with the
+supply already settled, the sequencer ignores START for 80 cycles of the new clock (20 us fast,
+200 us slow) while the bias lines settle. RST_N aborts a conversion at any cycle and returns
+every switch to tracking.
+
+At power-up the bias lines need longer than the hold-off. The gate line of the amplifiers'
+folding sources starts at VDD and is pulled down only by its 3 uA feed (0.375 uA in slow mode),
+so after a 1 us ramp it is within about 1 mV of its final value only 30 us (fast) or 300 us
+(slow) after the ramp starts. RST_N must therefore be released no sooner than 20 us in fast mode
+and 200 us in slow mode after VDD reaches 1.62 V, with the references, VCM and IBIAS present.
+With RST_N released 1 us after a 1 us supply ramp, the first conversions after the hold-off were
+wrong in both speeds, as the table shows. Each run ramps every source from zero in 1 us and
+converts an input half an LSB above +0.5 V (code 768) three times after the hold-off.
+
+=======  =======  ================  ================  ================
+speed    release  tt                ss_cold           ff_hot
+=======  =======  ================  ================  ================
+fast     1 us     807, 768, 768     807, 768, 768     768, 768, 768
+fast     5 us     768, 768, 768     768, 768, 768     768, 768, 768
+fast     10 us    768, 768, 768     768, 768, 768     768, 768, 768
+fast     20 us    768, 768, 768     768, 768, 768     768, 768, 768
+slow     1 us     488, 752, 744     488, 744, 744     488, 744, 744
+slow     50 us    768, 768, 768     768, 768, 768     768, 768, 768
+slow     100 us   768, 768, 768     768, 768, 768     768, 768, 768
+slow     200 us   768, 768, 768     768, 768, 768     768, 768, 768
+=======  =======  ================  ================  ================
+
+The release is counted from VDD reaching 1.62 V. The 20 us and 200 us rows are the sign-off
+benches ``power_up_fast`` and ``power_up_slow`` (``signoff sim signoff/adc.toml power_up_fast
+power_up_slow`` at commit 0285657), and the others come from the decks of ``make power-up`` at
+the same commit (``signoff sim sweeps/power_up.toml`` with ``--at release=...``), all with the
+extracted core. At the sign-off waits the analog code x of the first conversion is within
+0.03 LSB of the third at every corner. At 1 us in fast mode at ff_hot the first coarse decision was
+wrong too, and the over-range of the fine search brought the code back (x = 768.48 against
+768.53 in the third conversion). The gate-line figures come from the same decks at tt with
+RST_N held low, in scratch copies that the project does not keep.
 
 Electrical characteristics
 --------------------------
@@ -97,11 +130,12 @@ in both speeds without the transistor conversions. The loaded-bench attenuation 
 coarse comparator or its dummy, and read the last coarse step, whose residue crosses zero. The
 analog-code rows read x = 16k + 16*Ra/(Ra - Rb) on the held rails of each transistor conversion
 (see the README), and judge it against the line through the in-range conversions of a bench.
-The input source row comes from ``make
-input-source`` (``signoff sim sweeps/input_source.toml input_source input_source_slow -j 1
--D worker=dac``) at commit 7ebb4b1. A full-scale step through 4 kohm leaves 0.076 LSB of
-sampled charge at ss_cold and 0.0014 LSB at tt and ff_hot, and through 5 kohm 0.200 LSB at
-ss_cold. In slow mode 70 kohm leaves 0.056 LSB at ss_cold and 87.5 kohm 0.332 LSB.
+The power-up rows come from the runs named in the Timing section. The input source row comes
+from ``make input-source`` (``signoff sim sweeps/input_source.toml input_source
+input_source_slow -j 1 -D worker=dac``) at commit 7ebb4b1. A full-scale step through 4 kohm
+leaves 0.076 LSB of sampled charge at ss_cold and 0.0014 LSB at tt and ff_hot, and through 5
+kohm 0.200 LSB at ss_cold. In slow mode 70 kohm leaves 0.056 LSB at ss_cold and 87.5 kohm 0.332
+LSB.
 
 =====================================  =================  ==========  ==========  ==========  ======  ==============
 parameter                              condition          min         typical     max         unit    view
@@ -135,6 +169,8 @@ model against transistor codes         six DC inputs      0           0         
 A/B offset difference of the core      no mismatch        0.005       0.010       0.012       mV      extracted
 A/B offset difference, 20 samples      tt                                         0.581       mV      extracted
 A/B offset held after a fine search    no mismatch        0.0018      0.0065      0.0102      mV      extracted
+code error after power-up, 3 codes     fast, 20 us wait   0           0           0           LSB     transistors
+code error after power-up, 3 codes     slow, 200 us wait  0           0           0           LSB     transistors
 residue gain at the rails              fast               6.00        7.57        9.19                extracted
 residue gain at the rails              slow               6.58        8.35        10.20               extracted
 CDAC attenuation, differential         both arrays        0.531       0.556       0.580               model characterisation
@@ -236,15 +272,18 @@ Integration notes
   between two samples must settle to 0.1 LSB, 9.2 time constants, in the eight cycles from
   the rise of cycle 12 to the release of the top plates at the rise of cycle 0 (2.0 us fast,
   20 us slow). The charge is frozen at that release, so the half cycle before the input
-  switches open does not count. The source alone could be 9.1 kohm fast, but at ss_cold the
-  top-plate reset switches add a time constant of their own, and the simulated limit there is
-  about 4.2 kohm fast and 75 kohm slow.
+  switches open does not count towards settling, but the input must still not move before they
+  open. A full-scale channel change between the rise and the fall of cycle 0 was seen to
+  corrupt that conversion in slow mode with fast transistors at 1.62 V and 85 C. The source
+  alone could be 9.1 kohm fast, but at ss_cold the top-plate reset switches add a time constant
+  of their own, and the simulated limit there is about 4.2 kohm fast and 75 kohm slow.
 - Drive VREFP and VREFN from sources of 100 ohm or less. The coarse DACs draw their switching
   charge from them in the first half of each coarse cycle.
 - The converter takes its bias from a 1 uA current into IBIAS. All bias currents scale with it,
   so the gain follows the corner (5.5 to 11 over the corners and speeds) while the code does not.
-- Allow the 80-cycle hold-off after every speed change and after reset. A START that arrives
-  during the hold-off is ignored, not queued.
+- Allow the 80-cycle hold-off after every speed change and after a reset with the supply
+  settled. A START that arrives during the hold-off is ignored, not queued. After power-up,
+  release RST_N no sooner than 20 us (fast) or 200 us (slow) after VDD reaches 1.62 V.
 - The sequencer's power is not in the converter's power rows. Its estimate from the OpenROAD
   flow is listed beside them.
 

@@ -2,7 +2,7 @@ Design review
 =============
 
 The plan was reviewed before any design work by working concrete cases through it, and each
-fault found was shown with numbers. Rows R13 to R30 come from a second review of the landed
+fault found was shown with numbers. Rows R13 to R31 come from later reviews of the landed
 converter. The plan carries every fix below. The last column names the
 bench or run that covers the row today, or says plainly that it is not covered yet.
 
@@ -211,3 +211,9 @@ bench or run that covers the row today, or says plainly that it is not covered y
      - The coarse transitions and the channel case share one deck, and ``.ci/run`` prints its
        wall and CPU time. The overrun stays open as ``ci_time``.
      - The times that ``.ci/run`` prints.
+   * - R31
+     - RST_N released 1 us after a 1 us supply ramp gave wrong first codes, as the bias gate
+       line outlasts the hold-off.
+     - medium
+     - Release RST_N 20 us (fast) or 200 us (slow) after VDD reaches 1.62 V.
+     - ``power_up_fast``, ``power_up_slow``

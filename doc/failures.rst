@@ -286,6 +286,26 @@ PBIAS line settled slowly after the folding sources grew
    fold-to-tail ratio to 1.30, and the diode stack (32/14) was set by simulation for 1.19 to
    1.21 at every corner and both speeds.
 
+First conversions after power-up were wrong
+   Every converter bench started from an operating point with the bias settled, so no bench
+   ramped the supply, and the datasheet said that the 80-cycle hold-off after reset lets the
+   bias lines settle. With every source ramped from zero in 1 us and RST_N released 1 us
+   after VDD reached 1.62 V, an input half an LSB above +0.5 V (code 768) read 807 in the
+   first conversion after the hold-off in fast mode at tt and ss_cold, and 488 and then 752
+   or 744 in all three slow-mode conversions at every corner (the decks of ``make power-up``
+   at commit 0285657). The PBIAS line (the gates of the folding sources) is carried up to VDD
+   by the ramp and pulled down only by its 3 uA feed, or 0.375 uA in slow mode. With RST_N
+   held low it was within about 1 mV of its final value only 30 us (fast) or 300 us (slow)
+   after the ramp started, against a hold-off of 20 us or 200 us. In slow mode the third
+   conversion, sampled 300 us after the ramp started, was still wrong although PBIAS was then
+   within about 1 mV (PCAS and PFOL had settled by 200 us with RST_N held low), while with
+   RST_N released 100 us after the ramp the first conversion at the same instant was right.
+   The wrong conversions before it seem to delay the core's recovery as well, which was not
+   traced further. The circuit and the sequencer are unchanged. The datasheet now asks for
+   RST_N to be released no sooner than 20 us (fast) or 200 us (slow) after VDD reaches 1.62
+   V, and the rows ``power_up_fast`` and ``power_up_slow`` hold those waits at every corner.
+   From 5 us in fast mode and 50 us in slow mode every code was already right.
+
 Speed switches leaked into the slow-mode folding sources at ff_hot
    Each folding stack switches its segments with three pfet_01v8 2/0.15. In slow mode at ff_hot
    the two that are open leaked 2.9 nA and 1.0 nA into a source of 0.57 uA (operating point of

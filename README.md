@@ -69,6 +69,11 @@ and ff_hot (1.98 V, 85 C).
 | coarse_step (own row) | largest step of x across three coarse transitions, fast | transistors | at most 0.25 LSB | 0.019 | 0.055 | 0.017 | met |
 | channel_memory (own row) | change of a channel's x after the other channel, fast | transistors | at most 0.1 LSB | 0.015 | 0.048 | 0.005 | met |
 | core_search_offset (own row) | A/B offset difference held after a fine search | extracted core, fine DAC | at most 1.0 mV | 0.0065 | 0.0102 | 0.0018 | met |
+| power_up_fast (own row) | code error of the first three conversions after a 1 us supply ramp, RST_N 20 us after VDD reaches 1.62 V, fast | transistors | 0 | 0 | 0 | 0 | met |
+| power_up_slow (own row) | the same with RST_N 200 us after, slow | transistors | 0 | 0 | 0 | 0 | met |
+
+The power-up rows are new since that run. Their figures come from `signoff sim signoff/adc.toml
+power_up_fast power_up_slow` at commit 0285657.
 
 The residue rows judge the analog code of each conversion, x = 16k + 16*Ra/(Ra - Rb), where k
 is the coarse code and Ra and Rb are the held rail differences of amplifiers A and B, read
@@ -141,12 +146,13 @@ extraction, and `make layout-png` renders `doc/ltadc_core.png` from it. Runs out
 | `make core-corners` | the core's offset over its 20 samples at ss_cold and ff_hot (`sweeps/core_corners.toml`) |
 | `make dc-cm` | `dc_fast` with the input common mode 0.2 V below and above VCM at ss_cold and ff_hot (`sweeps/dc_cm.toml`) |
 | `make input-source` | the largest input source resistance in both speeds (`sweeps/input_source.toml`) |
+| `make power-up` | the power-up benches with RST_N released at several times after the supply ramp (`sweeps/power_up.toml`) |
 | `make layout-devices` | a test cell with one device of each kind through DRC, LVS and extraction |
 | `make model-spectrum` | the model's sine figures in both speeds at the three corners (`sweeps/model_spectrum.toml`) |
 | `make datasheet-plots` | the datasheet's DNL, INL and spectrum plots from a finished sign-off run |
 
 The results of `make crossed`, `make mismatch`, `make core-corners` and `make dc-cm` are in
-`doc/corners.rst`, and those of `make model-spectrum` and `make input-source` in the
+`doc/corners.rst`, and those of `make model-spectrum`, `make input-source` and `make power-up` in the
 datasheet. The sequencer's flow (`make logic-flow`, run by CI) needs the stock
 OpenROAD-flow-scripts under `$FLOW_HOME`, and the model needs Icarus Verilog.
 
@@ -185,7 +191,11 @@ back to back. VALID is high for one cycle, 18 cycles after the sampling edge.
 The coarse DACs return to tracking at the rise of cycle 12 rather than together with the hold
 switches, so the held residues never see the top plates move. Tracking still lasts 2.0 us in
 fast mode. SPEED is registered only between frames. After a change of the registered speed,
-and after reset, START is ignored for 80 cycles of the clock so that the bias lines settle.
+and after a reset with the supply already settled, START is ignored for 80 cycles of the clock
+so that the bias lines settle. At power-up the bias lines take longer, so RST_N must be released
+no sooner than 20 us (fast) or 200 us (slow) after VDD reaches 1.62 V. With RST_N released
+1 us after a 1 us supply ramp, the first conversions after the hold-off were wrong in both
+speeds (the datasheet's Timing section gives the runs).
 
 ## Project layout
 
