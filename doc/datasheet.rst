@@ -82,10 +82,11 @@ At power-up the bias lines need longer than the hold-off. The gate line of the a
 folding sources starts at VDD and is pulled down only by its 3 uA feed (0.375 uA in slow mode),
 so after a 1 us ramp it is within about 1 mV of its final value only 30 us (fast) or 300 us
 (slow) after the ramp starts. RST_N must therefore be released no sooner than 20 us in fast mode
-and 200 us in slow mode after VDD reaches 1.62 V, with the references, VCM and IBIAS present.
-With RST_N released 1 us after a 1 us supply ramp, the first conversions after the hold-off were
-wrong in both speeds, as the table shows. Each run ramps every source from zero in 1 us and
-converts an input half an LSB above +0.5 V (code 768) three times after the hold-off.
+and 200 us in slow mode after VDD reaches 1.62 V, with the references, VCM and IBIAS coming up
+together with VDD. With RST_N released 1 us after a 1 us supply ramp, the first conversions
+after the hold-off were wrong in both speeds, as the table shows. Each run ramps every source
+from zero in 1 us and converts an input half an LSB above +0.5 V (code 768) three times after
+the hold-off.
 
 =======  =======  ================  ================  ================
 speed    release  tt                ss_cold           ff_hot
@@ -101,14 +102,15 @@ slow     200 us   768, 768, 768     768, 768, 768     768, 768, 768
 =======  =======  ================  ================  ================
 
 The release is counted from VDD reaching 1.62 V. The 20 us and 200 us rows are the sign-off
-benches ``power_up_fast`` and ``power_up_slow`` (``signoff sim signoff/adc.toml power_up_fast
-power_up_slow`` at commit 0285657), and the others come from the decks of ``make power-up`` at
-the same commit (``signoff sim sweeps/power_up.toml`` with ``--at release=...``), all with the
-extracted core. At the sign-off waits the analog code x of the first conversion is within
-0.03 LSB of the third at every corner. At 1 us in fast mode at ff_hot the first coarse decision was
-wrong too, and the over-range of the fine search brought the code back (x = 768.48 against
-768.53 in the third conversion). The gate-line figures come from the same decks at tt with
-RST_N held low, in scratch copies that the project does not keep.
+benches ``power_up_fast`` and ``power_up_slow`` (CI run of commit aa9fa47, and ``signoff sim
+signoff/adc.toml power_up_fast power_up_slow`` at commit 0285657 with the same codes and x), and
+the others come from the decks of ``make power-up`` at commit 0285657 (``signoff sim
+sweeps/power_up.toml`` with ``--at release=...``), all with the extracted core. At the sign-off
+waits the analog code x of the first conversion is within 0.03 LSB of the third at every corner.
+At 1 us in fast mode at ff_hot the first coarse decision was wrong too, and the over-range of
+the fine search brought the code back (x = 768.48 against 768.53 in the third conversion). The
+gate-line figures come from the same decks at tt with RST_N held low, in scratch copies that the
+project does not keep.
 
 Electrical characteristics
 --------------------------
@@ -119,8 +121,8 @@ clocks of the pin table at every corner. Min and max are taken over the three co
 row says otherwise. The view column says what was simulated: "transistors" is the schematic of
 every block with the core extracted from its layout (capacitance only), "extracted" is the core
 alone as extracted, and "model" is the real-number model with parameters from block simulations
-of that corner or sample. Every figure comes from the CI run of commit a72c0c8 (``.ci/run`` on
-a clean clone with an empty HOME, ``signoff run signoff/adc.toml``) unless the row names another
+of that corner or sample. Every figure comes from the CI run of commit aa9fa47 (``.ci/run`` on a
+clean clone with an empty HOME, ``signoff run signoff/adc.toml``) unless the row names another
 run. The nominal rows come from the same run's ``model_mismatch`` runs without mismatch, which
 the row ``model_dnl_nominal`` judges. The spectrum run is ``make model-spectrum``
 (``sweeps/model_spectrum.toml``) at commit 9b3498d, before the hold switches and the speed
@@ -130,12 +132,12 @@ in both speeds without the transistor conversions. The loaded-bench attenuation 
 coarse comparator or its dummy, and read the last coarse step, whose residue crosses zero. The
 analog-code rows read x = 16k + 16*Ra/(Ra - Rb) on the held rails of each transistor conversion
 (see the README), and judge it against the line through the in-range conversions of a bench.
-The power-up rows come from the runs named in the Timing section. The input source row comes
-from ``make input-source`` (``signoff sim sweeps/input_source.toml input_source
-input_source_slow -j 1 -D worker=dac``) at commit 7ebb4b1. A full-scale step through 4 kohm
-leaves 0.076 LSB of sampled charge at ss_cold and 0.0014 LSB at tt and ff_hot, and through 5
-kohm 0.200 LSB at ss_cold. In slow mode 70 kohm leaves 0.056 LSB at ss_cold and 87.5 kohm 0.332
-LSB.
+That run gave the same figures as the earlier CI run of commit a72c0c8 for every row the two
+share. The input source row comes from ``make input-source`` (``signoff sim
+sweeps/input_source.toml input_source input_source_slow -j 1 -D worker=dac``) at commit 7ebb4b1.
+A full-scale step through 4 kohm leaves 0.076 LSB of sampled charge at ss_cold and 0.0014 LSB at
+tt and ff_hot, and through 5 kohm 0.200 LSB at ss_cold. In slow mode 70 kohm leaves 0.056 LSB at
+ss_cold and 87.5 kohm 0.332 LSB.
 
 =====================================  =================  ==========  ==========  ==========  ======  ==============
 parameter                              condition          min         typical     max         unit    view
@@ -303,9 +305,9 @@ These items are open in ``signoff/pending`` and are written down there with thei
 - At ss_cold in fast mode the held rails keep 0.56% of the previous conversion against the 0.3%
   target. The model carries it as its hold memory.
 - The model's DAC weights are measured in fast mode only.
-- The continuous-integration run took 101 min of wall time and 480 CPU minutes on 8 cores, far
-  over its 30 min and 180 CPU-minute budget, since the residue rows need a tighter tolerance and the
-  coarse deck.
+- The continuous-integration run took 91 min of wall time and 569 CPU minutes on 8 cores, far
+  over its 30 min and 180 CPU-minute budget, since the residue rows need a tighter tolerance,
+  the coarse deck and the power-up benches.
 - Three conversions slip one code a few hundredths of an LSB above a fine threshold (slow mode
   at ss_cold and ff_hot, fast mode at ss_cold in the function bench).
 - The coarse DACs, the fine DAC, the comparators and the bias are not drawn, and the sequencer's

@@ -634,4 +634,7 @@ Continuous integration over its time budget (open)
    run below signoff started the benches of the locked rows first and ``coarse``, which only
    own rows use, about 30 minutes later, so ``coarse`` set the end of the run.
    ``.ci/run`` on a clean clone of commit a72c0c8 took 101 min 24 s of wall time and 480 min 19 s of CPU, part of it beside other
-   simulations on the same machine. Still open.
+   simulations on the same machine. The power-up benches then added six runs of about
+   13 CPU minutes, and the run of commit aa9fa47 took 90 min 43 s of wall time and 569 min 10 s
+   of CPU. With one job slot for each of the 21 long runs, ``coarse`` started about 10 minutes
+   into the run and was again the last bench to finish. Still open.

@@ -22,12 +22,13 @@ offset difference between the two paths reaches the code.
 
 ## Results
 
-The figures below come from one run of `.ci/run` on a clean clone of commit a72c0c8 with an
+The figures below come from one run of `.ci/run` on a clean clone of commit aa9fa47 with an
 empty HOME (`signoff run signoff/core.toml` and `signoff/adc.toml`, figures in
 `build/signoff/*/spec/values.csv` and in each run's log). `signoff/core.toml` ended with
-`SIGNOFF PASS` and `signoff/adc.toml` with `SIGNOFF FAIL` (28 of 30 spec items), so `.ci/run`
-exited 1. `code_slips_function` missed at ss_cold and was not on that commit's pending list,
-and `code_slips_slow` missed at ss_cold and ff_hot. Both slip rows are now in `signoff/pending`.
+`SIGNOFF PASS` and `signoff/adc.toml` with `SIGNOFF OPEN` (30 of 32 spec items), so `.ci/run`
+exited 0. The two items that missed, `code_slips_slow` at ss_cold and ff_hot and
+`code_slips_function` at ss_cold, are open in `signoff/pending`. Every row figure of the earlier
+run of commit a72c0c8 came out the same, and the power-up rows are new.
 The transistor benches simulate the schematics of the coarse DACs, comparators,
 fine DAC and bias with the kit's device models, junction areas and estimated wire loads of the
 top-level routes, and the core as extracted from its layout (capacitance only). The model rows
@@ -72,9 +73,6 @@ and ff_hot (1.98 V, 85 C).
 | power_up_fast (own row) | code error of the first three conversions after a 1 us supply ramp, RST_N 20 us after VDD reaches 1.62 V, fast | transistors | 0 | 0 | 0 | 0 | met |
 | power_up_slow (own row) | the same with RST_N 200 us after, slow | transistors | 0 | 0 | 0 | 0 | met |
 
-The power-up rows are new since that run. Their figures come from `signoff sim signoff/adc.toml
-power_up_fast power_up_slow` at commit 0285657.
-
 The residue rows judge the analog code of each conversion, x = 16k + 16*Ra/(Ra - Rb), where k
 is the coarse code and Ra and Rb are the held rail differences of amplifiers A and B, read
 after the hold switches open and before the fine plates move. The fine search only quantises
@@ -98,11 +96,12 @@ ran their planted faults and caught them: the sequencer's register pair without 
 auxiliary unit drawn as two units (`model_dnl_nominal`, through the model's measured DAC
 weights), and the B- hold switch drawn on the B+ path (LVS of the core).
 
-That run took 101 min 24 s of wall time and 480 min 19 s of CPU on 8 cores, against the budget of 30 minutes and 180 CPU minutes
-(the run of commit a934dd7, before the residue rows, took 28 min 1 s and 188 min 38 s). The
-residue rows need the converter decks at a relative tolerance of 1e-4, which costs about 65%
-more CPU on each, and the new `coarse` deck converts 18 times at each corner (about 46 CPU
-minutes at tt). The overrun stands as `ci_time` in `signoff/pending`.
+That run took 90 min 43 s of wall time and 569 min 10 s of CPU on 8 cores, against the budget
+of 30 minutes and 180 CPU minutes (the run of commit a934dd7, before the residue rows, took
+28 min 1 s and 188 min 38 s). The residue rows need the converter decks at a relative tolerance
+of 1e-4, which costs about 65% more CPU on each, the `coarse` deck converts 18 times at each
+corner (about 46 CPU minutes at tt), and the two power-up benches add six runs of about 13 CPU
+minutes each. The overrun stands as `ci_time` in `signoff/pending`.
 
 `signoff/core.toml` signs off the drawn core on its own: DRC in both decks, LVS, extraction,
 `core_offset` at the three corners and over the 20 samples, and the planted layout slip. The
@@ -152,8 +151,8 @@ extraction, and `make layout-png` renders `doc/ltadc_core.png` from it. Runs out
 | `make datasheet-plots` | the datasheet's DNL, INL and spectrum plots from a finished sign-off run |
 
 The results of `make crossed`, `make mismatch`, `make core-corners` and `make dc-cm` are in
-`doc/corners.rst`, and those of `make model-spectrum`, `make input-source` and `make power-up` in the
-datasheet. The sequencer's flow (`make logic-flow`, run by CI) needs the stock
+`doc/corners.rst`, and those of `make model-spectrum`, `make input-source` and `make power-up`
+in the datasheet. The sequencer's flow (`make logic-flow`, run by CI) needs the stock
 OpenROAD-flow-scripts under `$FLOW_HOME`, and the model needs Icarus Verilog.
 
 ## Pins
