@@ -1,4 +1,4 @@
-Power-up of the whole converter in slow mode, RST_N released at the corner's time
+Power-up of the whole converter in slow mode, RST_N released after the time of the parameter release
 
 .param tclk={1/fclk_slow} speed_level=0 t_release={release} tmax={tclk/20}
 
