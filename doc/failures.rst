@@ -506,6 +506,14 @@ Gate contact at minimum length
    At l = 0.15 the widened gate head left 0.05 um of poly around the contact, under Magic's
    0.08 um (licon.8a). The head poly now starts 0.08 um below the contact.
 
+Gate contacts short of their npc
+   The npc band over a row of gate heads was drawn 0.1 um past the outer heads' first metal. On
+   the l = 4 fingers the outer poly contact lies 0.02 um outside that metal, so the npc enclosed
+   it by 0.08 um, under the kit's 0.1 um (licon.15, 20 places, reported by the kit's KLayout
+   deck run with its front-end rules on; the sign-off DRC did not report it). The band now
+   reaches 0.1 um past both the outer metal and the outer contacts. The extracted core netlist
+   is unchanged by it.
+
 Diffusion too far from a tap
    A switch placed 16 um from the substrate ring failed the latch-up rule (LU.2). The MOS rows
    draw no body tie of their own, so the core places a tap strip between every two diffusion

@@ -185,10 +185,12 @@ def mos_row(cell, kind, x, y, w, l, gate_nets, diff_nets, dummies=False):
     above = _tracks([net for net, spare in zip(gates, dummy) if not spare], y + w + 1.1, TRACK_PITCH)
     strip_x = [x + index * pitch + sd / 2 for index in range(len(strips))]
     columns = [_strip(cell, centre, y, w, below[net]) for centre, net in zip(strip_x, strips)]
-    heads = []
+    heads, licons = [], []
     for index, net in enumerate(gates):
         left = x + sd + index * pitch
-        heads.append(_gate(cell, left, y, w, l, head))
+        head_met1, head_licons = _gate(cell, left, y, w, l, head)
+        heads.append(head_met1)
+        licons.append(head_licons)
         if dummy[index]:
             column = columns[0] if index == 0 else columns[-1]
             rect(cell, "met1", column.left, column.bottom, column.right, heads[-1].top)
@@ -196,7 +198,7 @@ def mos_row(cell, kind, x, y, w, l, gate_nets, diff_nets, dummies=False):
                  max(column.right, heads[-1].right), heads[-1].top)
         else:
             _riser(cell, left + l / 2, heads[-1], above[net])
-    rect(cell, "npc", heads[0].left - 0.1, y + w + 0.135, heads[-1].right + 0.1, y + w + 0.505)
+    _head_npc(cell, heads, licons, y, w)
 
     span = (x - 0.1, x + length + 0.1)
     row = Row(grow(diff, 0.18), gates=heads)
@@ -240,18 +242,26 @@ def _strip(cell, centre, y, w, track):
 
 
 def _gate(cell, left, y, w, l, head):
-    """One poly finger with its contact head above the diffusion; returns the head's met1."""
+    """One poly finger with its contact head above the diffusion; returns the head's met1 and licons."""
     centre = left + l / 2
     rect(cell, "poly", left, y - 0.13, left + l, y + w + 0.485)
     rect(cell, "poly", centre - head / 2, y + w + HEAD_LICON - 0.08, centre + head / 2, y + w + 0.485)
     contacts = db.DBox(centre - head / 2 + 0.05, y + w + HEAD_LICON, centre + head / 2 - 0.05, y + w + HEAD_LICON + 0.17)
     cuts(cell, "licon", contacts, 0.17, 0.17)
     licon_x = cut_positions(contacts.left, contacts.right, 0.17, 0.17)
-    li = rect(cell, "li", licon_x[0] - 0.08, contacts.bottom, licon_x[-1] + 0.17 + 0.08, contacts.top)
+    licons = db.DBox(licon_x[0], contacts.bottom, licon_x[-1] + 0.17, contacts.top)
+    li = rect(cell, "li", licons.left - 0.08, licons.bottom, licons.right + 0.08, licons.top)
     mcon_x = cut_positions(li.left, li.right, 0.17, 0.19)
     for x in mcon_x:
         rect(cell, "mcon", x, li.bottom, x + 0.17, li.top)
-    return rect(cell, "met1", mcon_x[0] - 0.06, li.bottom - 0.03, mcon_x[-1] + 0.17 + 0.06, li.top + 0.03)
+    return rect(cell, "met1", mcon_x[0] - 0.06, li.bottom - 0.03, mcon_x[-1] + 0.17 + 0.06, li.top + 0.03), licons
+
+
+def _head_npc(cell, heads, licons, y, w):
+    """One npc band over a row of gate heads, 0.1 past their outer met1 and their outer licons (licon.15)."""
+    left = min(heads[0].left, licons[0].left) - 0.1
+    right = max(heads[-1].right, licons[-1].right) + 0.1
+    rect(cell, "npc", left, y + w + 0.135, right, y + w + 0.505)
 
 
 def _riser(cell, centre, head, track):
@@ -408,14 +418,16 @@ def _island(cell, x, y, island, direction):
     for index, net in enumerate(island.strips):
         centre = x + index * pitch + sd / 2
         terminals.append(_island_strip(cell, centre, y, w, net, direction))
-    heads = []
+    heads, licons = [], []
     for index, net in enumerate(island.gates):
         left = x + sd + index * pitch
-        heads.append(_gate(cell, left, y, w, l, head))
+        head_met1, head_licons = _gate(cell, left, y, w, l, head)
+        heads.append(head_met1)
+        licons.append(head_licons)
         centre, middle = left + l / 2, heads[-1].center().y
         rect(cell, "met1", centre - 0.16, middle - 0.16, centre + 0.16, middle + 0.16)
         terminals.append(Terminal(net, centre, middle, direction))
-    rect(cell, "npc", heads[0].left - 0.1, y + w + 0.135, heads[-1].right + 0.1, y + w + 0.505)
+    _head_npc(cell, heads, licons, y, w)
     return x + length, terminals
 
 
